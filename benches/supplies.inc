@@ -1,0 +1,20 @@
+* the deck defines ripple_vpp
+
+* supplies through bond wires
+vvdd vdd_src 0 {vdd}
+lbw_vdd vdd_src vdd_bw 1n
+rbw_vdd vdd_bw vdd 0.1
+vvcasc vcasc_src 0 dc {vcasc} sin({vcasc} {ripple_vpp/2} 50meg 0 0 0)
+lbw_vcasc vcasc_src vcasc_bw 1n
+rbw_vcasc vcasc_bw vcasc 0.1
+
+* four down-bonds in parallel
+lbw_vss vss vss_bw 0.25n
+rbw_vss vss_bw 0 0.025
+
+* reference current with a finite output resistance
+iiref vdd_src iref 100u
+riref vdd_src iref 1meg
+
+* load
+rload rfout 0 50

@@ -1,0 +1,228 @@
+"""Measurements on ngspice waveforms: carrier, supply power, DNL, steps, conduction and runts."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+LOAD_OHM = 50.0
+STEPPED_CODES = (8, 16, 24, 32, 40, 48, 56, 63)
+CELL_WEIGHTS = (1, 2, 4, 8, 8, 8, 8, 8, 8, 8)
+SAMPLES_PER_CYCLE = 128
+CONDUCTION_SAMPLES = 8192
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def load_table(path, columns):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: too few lines")
+    header = lines[0]
+    try:
+        data = np.array([[float(x) for x in row] for row in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows do not match the header")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value that is not finite")
+    table = {}
+    for name in columns:
+        if name not in header:
+            raise MeasureError(f"{path}: no column {name}")
+        table[name] = data[:, header.index(name)]
+    return table
+
+
+def check_time(t):
+    if len(t) < 2 or np.any(np.diff(t) < 0):
+        raise MeasureError("time does not increase")
+
+
+def rising_edges(t, v, level):
+    """Times where v rises through level, by linear interpolation."""
+    above = v > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def resample(t, v, t_start, t_stop, cycles, density=SAMPLES_PER_CYCLE):
+    if t_start < t[0] or t_stop > t[-1] or t_stop <= t_start:
+        raise MeasureError("window outside the record")
+    n = cycles * density
+    grid = t_start + (t_stop - t_start) * np.arange(n) / n
+    return grid, np.interp(grid, t, v)
+
+
+def phasor(t, v, t_start, t_stop, cycles, harmonic=1.0):
+    """Complex amplitude of v at harmonic/period over a window of whole periods."""
+    grid, samples = resample(t, v, t_start, t_stop, cycles)
+    frequency = harmonic * cycles / (t_stop - t_start)
+    basis = np.exp(-2j * math.pi * frequency * (grid - t_start))
+    return 2.0 * np.mean(samples * basis)
+
+
+def power_dbm(amplitude, load=LOAD_OHM):
+    if amplitude <= 0:
+        raise MeasureError("no carrier")
+    return 10.0 * math.log10(amplitude ** 2 / (2.0 * load) / 1e-3)
+
+
+def wrap_degrees(angle):
+    return (angle + 180.0) % 360.0 - 180.0
+
+
+def phase_spread(phases):
+    """Peak-to-peak spread of phases in degrees, taken about the first."""
+    if len(phases) < 2:
+        raise MeasureError("need two phases")
+    offsets = [wrap_degrees(p - phases[0]) for p in phases]
+    return max(offsets) - min(offsets)
+
+
+def mean_power(t, v, i, t_start, t_stop, cycles):
+    """Power delivered by a source, from its voltage and the current into its + node."""
+    _, vs = resample(t, v, t_start, t_stop, cycles)
+    _, current = resample(t, i, t_start, t_stop, cycles)
+    return -float(np.mean(vs * current))
+
+
+def rising_steps(codes, amplitudes):
+    """Steps that rise by at least half their ideal ratio: A_k / A_k-1 >= 1 + (c_k / c_k-1 - 1) / 2."""
+    if len(codes) != len(amplitudes) or len(codes) < 2:
+        raise MeasureError("codes and amplitudes differ in length")
+    count = 0
+    for k in range(1, len(codes)):
+        if codes[k - 1] <= 0 or amplitudes[k - 1] <= 0:
+            raise MeasureError("a step starts from zero")
+        needed = 1.0 + (codes[k] / codes[k - 1] - 1.0) / 2.0
+        if amplitudes[k] / amplitudes[k - 1] >= needed:
+            count += 1
+    return count
+
+
+def dnl(codes, currents):
+    """Worst |DNL| over codes 1 to 63, in end-point LSB."""
+    codes = np.asarray(codes, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if len(codes) != 64 or not np.array_equal(np.rint(codes), np.arange(64)):
+        raise MeasureError("need codes 0 to 63 in order")
+    if np.any(np.abs(codes - np.rint(codes)) > 1e-3):
+        raise MeasureError("codes are not whole numbers")
+    lsb = (currents[63] - currents[0]) / 63.0
+    if lsb <= 0:
+        raise MeasureError("full scale is not positive")
+    steps = np.diff(currents) / lsb - 1.0
+    return float(np.max(np.abs(steps)))
+
+
+def decode_code(table, level):
+    bits = [table[f"code{k}"] > level for k in range(6)]
+    return sum(bit.astype(int) << k for k, bit in enumerate(bits))
+
+
+def segments(t, code):
+    """Runs of one code as (code, start, stop)."""
+    change = np.nonzero(np.diff(code) != 0)[0]
+    starts = np.concatenate(([0], change + 1))
+    stops = np.concatenate((change + 1, [len(code) - 1]))
+    return [(int(code[a]), float(t[a]), float(t[b])) for a, b in zip(starts, stops)]
+
+
+def cycle_window(edges, t_stop, cycles):
+    """The last whole cycles, clock edge to clock edge, that end at or before t_stop."""
+    before = edges[edges <= t_stop + 1e-15]
+    if len(before) < cycles + 1:
+        raise MeasureError("fewer whole cycles than the window needs")
+    return float(before[-cycles - 1]), float(before[-1])
+
+
+def conduction(t, i, edges, cycles):
+    """Share of the period, in percent, that i spends above half its height over the last whole cycles."""
+    if len(edges) < cycles + 1:
+        raise MeasureError("fewer whole cycles than the window needs")
+    _, samples = resample(t, i, edges[-cycles - 1], edges[-1], cycles, CONDUCTION_SAMPLES)
+    peak, floor = samples.max(), samples.min()
+    if peak - floor <= 0:
+        raise MeasureError("no current pulse")
+    return float(100.0 * np.mean(samples > 0.5 * (peak + floor)))
+
+
+def spread_percent(values):
+    values = np.asarray(values, dtype=float)
+    return float(100.0 * (values.max() - values.min()) / values.mean())
+
+
+def one_dB_bandwidth(frequencies, powers_dbm, centre):
+    """Width of the band around centre where power stays within 1 dB of the sweep's best."""
+    order = np.argsort(frequencies)
+    f = np.asarray(frequencies, dtype=float)[order]
+    p = np.asarray(powers_dbm, dtype=float)[order]
+    if len(f) < 3 or not f[0] <= centre <= f[-1]:
+        raise MeasureError("sweep does not span the centre")
+    floor = p.max() - 1.0
+    inside = p >= floor
+    k = int(np.argmin(np.abs(f - centre)))
+    if not inside[k]:
+        return 0.0
+    low = k
+    while low > 0 and inside[low - 1]:
+        low -= 1
+    high = k
+    while high < len(f) - 1 and inside[high + 1]:
+        high += 1
+    f_low = f[low] if low == 0 else np.interp(floor, [p[low - 1], p[low]], [f[low - 1], f[low]])
+    f_high = f[high] if high == len(f) - 1 else np.interp(floor, [p[high + 1], p[high]], [f[high + 1], f[high]])
+    return float(f_high - f_low)
+
+
+def cycle_codes(t, gates, edges, vdd):
+    """Per carrier cycle, the code that the switch gates carried, or None where a gate pulse was cut.
+
+    A gate is on in a cycle when it peaks above 90% of vdd for at least 80% of the usual width, off
+    when it stays below 20% of vdd, and cut otherwise.
+    """
+    if len(gates) != len(CELL_WEIGHTS):
+        raise MeasureError("need one gate a cell")
+    shapes = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        row = []
+        for gate in gates:
+            _, samples = resample(t, gate, start, stop, 1)
+            row.append((samples.max(), np.mean(samples > 0.5 * vdd)))
+        shapes.append(row)
+    full = [width for row in shapes for peak, width in row if peak >= 0.9 * vdd]
+    nominal = float(np.median(full)) if full else 0.0
+    result = []
+    for row in shapes:
+        code = 0
+        for weight, (peak, width) in zip(CELL_WEIGHTS, row):
+            if peak < 0.2 * vdd:
+                continue
+            if peak < 0.9 * vdd or width < 0.8 * nominal:
+                code = None
+                break
+            code += weight
+        result.append(code)
+    return result
+
+
+def count_runts(cycle_values, old, new):
+    """Cycles whose code is neither old nor new, or old again after new."""
+    runts = 0
+    seen_new = False
+    for value in cycle_values:
+        if value == new:
+            seen_new = True
+        elif value != old or seen_new:
+            runts += 1
+    return runts

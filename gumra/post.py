@@ -1,0 +1,203 @@
+"""Figures from the waveforms that a bench wrote: python3 -m gumra.post BENCH [FOLDER]."""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from gumra import measure as m
+
+WINDOW_CYCLES = 8
+RIPPLE_HZ = 50e6
+RIPPLE_PERIODS = 2
+WORD_CYCLES = 8
+CENTRE_HZ = 2.0e9
+
+CODE_PINS = [f"code{k}" for k in range(6)]
+GATES = [f"g{k}" for k in range(10)]
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def clock_edges(table):
+    level = 0.5 * float(np.max(table["clk_i"]))
+    edges = m.rising_edges(table["time"], table["clk_i"], level)
+    if len(edges) < WINDOW_CYCLES + 1:
+        raise m.MeasureError("too few clock edges")
+    return edges
+
+
+def carrier(table, edges, start, stop):
+    cycles = int(round((stop - start) / np.median(np.diff(edges))))
+    # windows open on a clk_i rising edge, so the phasor's angle is the phase against clk_i
+    rf = m.phasor(table["time"], table["rfout"], start, stop, cycles)
+    return rf, math.degrees(np.angle(rf))
+
+
+def stepped_windows(table, edges, level):
+    runs = m.segments(table["time"], m.decode_code(table, level))
+    if runs and runs[0][0] == 0:
+        runs = runs[1:]
+    codes = tuple(code for code, _, _ in runs)
+    if codes != m.STEPPED_CODES:
+        raise m.MeasureError(f"code pins held {codes}, not the stepped codes")
+    windows = []
+    for code, start, stop in runs:
+        window = m.cycle_window(edges, stop, WINDOW_CYCLES)
+        if window[0] < start:
+            raise m.MeasureError(f"code {code} held for fewer than {WINDOW_CYCLES} cycles")
+        windows.append(window)
+    return runs, windows
+
+
+def tx(folder):
+    names = ["time", "rfout", "clk_i", "clk_q", "drain", "gate", *CODE_PINS, "ivdd", "ivcasc", "vvdd", "vvcasc"]
+    table = m.load_table(folder / "tx.dat", names)
+    t = table["time"]
+    m.check_time(t)
+    vdd = float(np.mean(table["vvdd"]))
+    edges = clock_edges(table)
+    runs, windows = stepped_windows(table, edges, 0.5 * vdd)
+
+    amplitudes, phases = [], []
+    for (code, _, _), (start, stop) in zip(runs, windows):
+        rf, phase = carrier(table, edges, start, stop)
+        amplitudes.append(abs(rf))
+        phases.append(phase)
+        emit(f"pout_c{code}_dbm", m.power_dbm(abs(rf)))
+
+    start, stop = windows[-1]
+    cycles = WINDOW_CYCLES
+    pout = amplitudes[-1] ** 2 / (2 * m.LOAD_OHM)
+    pvdd = m.mean_power(t, table["vvdd"], table["ivdd"], start, stop, cycles)
+    pvcasc = m.mean_power(t, table["vvcasc"], table["ivcasc"], start, stop, cycles)
+    grid, drain = m.resample(t, table["drain"], start, stop, cycles)
+    _, gate = m.resample(t, table["gate"], start, stop, cycles)
+    conducting = gate > 0.5 * vdd
+    if not conducting.any():
+        raise m.MeasureError("switch gate never high at code 63")
+    settled = t >= windows[0][0]
+
+    emit("pout_dbm", m.power_dbm(amplitudes[-1]))
+    emit("pvdd_mw", 1e3 * pvdd)
+    emit("pvcasc_mw", 1e3 * pvcasc)
+    emit("psupply_mw", 1e3 * (pvdd + pvcasc))
+    emit("eff_pct", 100.0 * pout / (pvdd + pvcasc))
+    emit("ampm_deg", m.phase_spread(phases[::-1]))
+    emit("rising_steps", m.rising_steps(m.STEPPED_CODES, amplitudes))
+    emit("drain_min_v", float(drain[conducting].min()))
+    emit("drain_peak_v", float(table["drain"][settled].max()))
+
+
+def ripple(folder):
+    names = ["time", "rfout", "clk_i"]
+    table = m.load_table(folder / "ripple.dat", names)
+    m.check_time(table["time"])
+    edges = clock_edges(table)
+    f0 = 1.0 / float(np.median(np.diff(edges)))
+    cycles = int(round(RIPPLE_PERIODS * f0 / RIPPLE_HZ))
+    start, stop = m.cycle_window(edges, edges[-1], cycles)
+    t, rf = table["time"], table["rfout"]
+    offset = RIPPLE_HZ / f0
+    carrier_amplitude = abs(m.phasor(t, rf, start, stop, cycles))
+    sidebands = [abs(m.phasor(t, rf, start, stop, cycles, 1.0 + side * offset)) for side in (-1, 1)]
+    if carrier_amplitude <= 0:
+        raise m.MeasureError("no carrier")
+    emit("carrier_dbm", m.power_dbm(carrier_amplitude))
+    emit("sideband_dbc", 20.0 * math.log10(max(sidebands) / carrier_amplitude))
+
+
+def bw(folder):
+    files = sorted(folder.glob("bw_*.dat"))
+    if len(files) < 3:
+        raise m.MeasureError("fewer than three frequencies")
+    frequencies, powers = [], []
+    for path in files:
+        match = re.fullmatch(r"bw_(\d+)\.dat", path.name)
+        if not match:
+            raise m.MeasureError(f"{path.name}: no frequency in the name")
+        table = m.load_table(path, ["time", "rfout", "clk_i"])
+        m.check_time(table["time"])
+        edges = clock_edges(table)
+        start, stop = m.cycle_window(edges, edges[-1], WINDOW_CYCLES)
+        rf, _ = carrier(table, edges, start, stop)
+        frequencies.append(1e6 * int(match.group(1)))
+        powers.append(m.power_dbm(abs(rf)))
+        emit(f"pout_{match.group(1)}mhz_dbm", powers[-1])
+    emit("bw1db_mhz", m.one_dB_bandwidth(frequencies, powers, CENTRE_HZ) / 1e6)
+
+
+def dnl(folder):
+    table = m.load_table(folder / "dnl.dat", ["code", "idrain"])
+    emit("dnl_lsb", m.dnl(table["code"], table["idrain"]))
+    emit("fullscale_ma", 1e3 * float(table["idrain"][-1]))
+
+
+def pulse(folder):
+    weights = (1, 2, 4, 8)
+    table = m.load_table(folder / "pulse.dat", ["time", "clk_i", *[f"i{w}" for w in weights]])
+    m.check_time(table["time"])
+    edges = clock_edges(table)
+    shares = []
+    for weight in weights:
+        shares.append(m.conduction(table["time"], table[f"i{weight}"], edges, WINDOW_CYCLES))
+        emit(f"conduction_w{weight}_pct", shares[-1])
+    emit("conduction_min_pct", min(shares))
+    emit("conduction_max_pct", max(shares))
+    emit("conduction_spread_pct", m.spread_percent(shares))
+
+
+def word(folder):
+    table = m.load_table(folder / "word.dat", ["time", "clk_i", *GATES, *CODE_PINS])
+    t = table["time"]
+    m.check_time(t)
+    vdd = float(np.max(table["clk_i"]))
+    edges = clock_edges(table)
+    period = float(np.median(np.diff(edges)))
+    runs = m.segments(t, m.decode_code(table, 0.5 * vdd))
+    if len(runs) < 2:
+        raise m.MeasureError("the word never changes")
+    gates = [table[name] for name in GATES]
+    runts = 0
+    for (old, _, change), (new, _, stop) in zip(runs[:-1], runs[1:]):
+        first = change - 4 * period
+        last = min(stop, change + 3 * WORD_CYCLES * period)
+        inside = edges[(edges >= first) & (edges <= last)]
+        if len(inside) < 2 * WORD_CYCLES:
+            raise m.MeasureError(f"too few cycles around the step {old} to {new}")
+        values = m.cycle_codes(t, gates, inside, vdd)
+        if new not in values:
+            raise m.MeasureError(f"code {new} never reached the gates after the step from {old}")
+        count = m.count_runts(values, old, new)
+        emit(f"runts_{old}_{new}", count)
+        runts += count
+    emit("runts", runts)
+
+
+BENCHES = {"tx": tx, "ripple": ripple, "bw": bw, "dnl": dnl, "pulse": pulse, "word": word}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m gumra.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    name = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "")
+    folder = Path(name)
+    if not name or not folder.is_dir():
+        print("post: no run folder (SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](folder)
+    except m.MeasureError as error:
+        print(f"post: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,285 @@
+import math
+
+import numpy as np
+import pytest
+
+from gumra import measure as m
+
+F0 = 2.0e9
+PERIOD = 1.0 / F0
+
+
+def uneven_time(cycles, seed=1):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.5, 1.5, cycles * 200) * PERIOD / 200
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def square(t, delay=0.0, duty=0.5, high=1.2):
+    return np.where(((t - delay) / PERIOD) % 1.0 < duty, high, 0.0)
+
+
+# carrier by dft
+
+def test_phasor_amplitude_and_phase():
+    t = uneven_time(10)
+    v = 1.3 * np.cos(2 * math.pi * F0 * t + math.radians(30))
+    x = m.phasor(t, v, 0.0, 8 * PERIOD, 8)
+    assert abs(x) == pytest.approx(1.3, rel=2e-3)
+    assert math.degrees(np.angle(x)) == pytest.approx(30.0, abs=0.3)
+
+
+def test_phasor_rejects_harmonics_and_dc():
+    t = uneven_time(10)
+    v = 0.7 + 0.5 * np.cos(2 * math.pi * F0 * t) + 0.4 * np.cos(4 * math.pi * F0 * t)
+    assert abs(m.phasor(t, v, 0.0, 8 * PERIOD, 8)) == pytest.approx(0.5, rel=3e-3)
+
+
+def test_lagging_carrier_gives_negative_phase():
+    t = uneven_time(10)
+    clock = np.cos(2 * math.pi * F0 * t)
+    late = np.cos(2 * math.pi * F0 * t - math.radians(40))
+    lag = np.angle(m.phasor(t, late, 0, 8 * PERIOD, 8)) - np.angle(m.phasor(t, clock, 0, 8 * PERIOD, 8))
+    assert math.degrees(lag) == pytest.approx(-40.0, abs=0.3)
+
+
+def test_window_outside_record_fails():
+    t = uneven_time(4)
+    with pytest.raises(m.MeasureError):
+        m.phasor(t, np.sin(t), 0.0, 8 * PERIOD, 8)
+
+
+def test_power_dbm():
+    assert m.power_dbm(1.0) == pytest.approx(10.0, abs=1e-9)
+    assert m.power_dbm(2.0) == pytest.approx(16.0206, abs=1e-3)
+    with pytest.raises(m.MeasureError):
+        m.power_dbm(0.0)
+
+
+def test_rising_edges_interpolate():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 0.0, 0.0, 2.0])
+    assert m.rising_edges(t, v, 0.5) == pytest.approx([0.5, 3.25])
+
+
+# supply power
+
+def test_mean_power_sign_and_value():
+    t = uneven_time(10)
+    v = np.full_like(t, 1.2)
+    i = np.full_like(t, -0.01)
+    assert m.mean_power(t, v, i, 0, 8 * PERIOD, 8) == pytest.approx(0.012)
+    assert m.mean_power(t, v, -i, 0, 8 * PERIOD, 8) == pytest.approx(-0.012)
+
+
+def test_mean_power_of_ripple_and_current_in_phase():
+    t = uneven_time(10)
+    v = 1.8 + 0.1 * np.cos(2 * math.pi * F0 * t)
+    i = -(0.04 + 0.02 * np.cos(2 * math.pi * F0 * t))
+    assert m.mean_power(t, v, i, 0, 8 * PERIOD, 8) == pytest.approx(1.8 * 0.04 + 0.5 * 0.1 * 0.02, rel=1e-3)
+
+
+# am-pm spread
+
+def test_phase_spread_both_orders():
+    assert m.phase_spread([10.0, 4.0, 7.0]) == pytest.approx(6.0)
+    assert m.phase_spread([4.0, 10.0, 7.0]) == pytest.approx(6.0)
+
+
+def test_phase_spread_across_the_wrap():
+    assert m.phase_spread([179.0, -179.0]) == pytest.approx(2.0)
+    assert m.phase_spread([-179.0, 179.0]) == pytest.approx(2.0)
+
+
+def test_phase_spread_needs_two():
+    with pytest.raises(m.MeasureError):
+        m.phase_spread([3.0])
+
+
+# rising steps
+
+def test_ideal_steps_all_rise():
+    assert m.rising_steps(m.STEPPED_CODES, [c * 0.02 for c in m.STEPPED_CODES]) == 7
+
+
+def test_dead_four_unit_cell_fails_the_last_step():
+    amplitudes = [c * 0.02 for c in m.STEPPED_CODES]
+    amplitudes[-1] = amplitudes[-2] * 59 / 56
+    assert m.rising_steps(m.STEPPED_CODES, amplitudes) == 6
+
+
+def test_dead_lsb_cells_fail_the_last_step():
+    amplitudes = [c * 0.02 for c in m.STEPPED_CODES]
+    amplitudes[-1] = amplitudes[-2] * 56 / 56
+    assert m.rising_steps(m.STEPPED_CODES, amplitudes) == 6
+
+
+def test_step_rule_threshold_is_half_the_ideal_ratio():
+    assert m.rising_steps([8, 16], [1.0, 1.5]) == 1
+    assert m.rising_steps([8, 16], [1.0, 1.49]) == 0
+    assert m.rising_steps([16, 8], [1.0, 0.5]) == 0
+
+
+def test_falling_carrier_counts_nothing():
+    amplitudes = [c * 0.02 for c in reversed(m.STEPPED_CODES)]
+    assert m.rising_steps(m.STEPPED_CODES, amplitudes) == 0
+
+
+def test_steps_reject_bad_input():
+    with pytest.raises(m.MeasureError):
+        m.rising_steps([8, 16], [1.0])
+    with pytest.raises(m.MeasureError):
+        m.rising_steps([8, 16], [0.0, 1.0])
+
+
+# dnl
+
+def test_ideal_dnl_is_zero():
+    codes = np.arange(64)
+    assert m.dnl(codes, 2.5e-3 * codes + 1e-6) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_dnl_of_a_heavy_msb_cell():
+    codes = np.arange(64)
+    units = codes.astype(float)
+    units[codes >= 8] += 0.4
+    lsb = (units[63] - units[0]) / 63
+    assert m.dnl(codes, units) == pytest.approx((1.4 - lsb) / lsb, rel=1e-9)
+    units = codes.astype(float)
+    units[codes >= 8] -= 0.4
+    lsb = (units[63] - units[0]) / 63
+    assert m.dnl(codes, units) == pytest.approx(abs((0.6 - lsb) / lsb), rel=1e-9)
+
+
+def test_dnl_rejects_bad_sweeps():
+    codes = np.arange(64)
+    with pytest.raises(m.MeasureError):
+        m.dnl(codes[:-1], codes[:-1] * 1.0)
+    with pytest.raises(m.MeasureError):
+        m.dnl(codes[::-1], codes * 1.0)
+    with pytest.raises(m.MeasureError):
+        m.dnl(codes, -1.0 * codes)
+
+
+# conduction
+
+def test_conduction_of_a_quarter_pulse():
+    t = np.linspace(0, 10 * PERIOD, 200001)
+    current = square(t, 0.3 * PERIOD, 0.25, 0.16)
+    edges = m.rising_edges(t, square(t), 0.6)
+    assert m.conduction(t, current, edges, 8) == pytest.approx(25.0, abs=0.05)
+
+
+def test_conduction_of_the_complement():
+    t = np.linspace(0, 10 * PERIOD, 200001)
+    current = 0.16 - square(t, 0.3 * PERIOD, 0.25, 0.16)
+    edges = m.rising_edges(t, square(t), 0.6)
+    assert m.conduction(t, current, edges, 8) == pytest.approx(75.0, abs=0.05)
+
+
+def test_conduction_needs_a_pulse():
+    t = np.linspace(0, 10 * PERIOD, 2001)
+    edges = m.rising_edges(t, square(t), 0.6)
+    with pytest.raises(m.MeasureError):
+        m.conduction(t, np.zeros_like(t), edges, 8)
+
+
+def test_spread_both_orders():
+    assert m.spread_percent([25.0, 24.5]) == pytest.approx(100 * 0.5 / 24.75)
+    assert m.spread_percent([24.5, 25.0]) == pytest.approx(100 * 0.5 / 24.75)
+
+
+# bandwidth
+
+def test_one_db_bandwidth_of_a_parabola():
+    f = np.array([1.8, 1.9, 2.0, 2.1, 2.2]) * 1e9
+    p = 15.0 - ((f - 2.0e9) / 100e6) ** 2 * 0.5
+    assert m.one_dB_bandwidth(f, p, 2.0e9) == pytest.approx(2 * (100e6 + 100e6 / 3), rel=1e-6)
+
+
+def test_one_db_bandwidth_tilted_both_ways():
+    f = np.array([1.8, 1.9, 2.0, 2.1, 2.2]) * 1e9
+    p = np.array([13.0, 14.5, 15.0, 15.2, 13.2])
+    width = m.one_dB_bandwidth(f, p, 2.0e9)
+    assert width == pytest.approx((2.1e9 + 0.1e9 * 1.0 / 2.0) - (1.9e9 - 0.1e9 * 0.3 / 1.5), rel=1e-6)
+    assert m.one_dB_bandwidth(f[::-1], p[::-1], 2.0e9) == pytest.approx(width)
+
+
+def test_one_db_bandwidth_reaching_the_sweep_end():
+    f = np.array([1.8, 1.9, 2.0, 2.1, 2.2]) * 1e9
+    assert m.one_dB_bandwidth(f, np.full(5, 14.0), 2.0e9) == pytest.approx(400e6)
+
+
+def test_one_db_bandwidth_needs_the_centre():
+    with pytest.raises(m.MeasureError):
+        m.one_dB_bandwidth([2.1e9, 2.2e9, 2.3e9], [1.0, 1.0, 1.0], 2.0e9)
+
+
+# word changes
+
+def gates_for(codes, t, width=0.25, vdd=1.2, cut=None):
+    gates = [np.zeros_like(t) for _ in m.CELL_WEIGHTS]
+    for cycle, code in enumerate(codes):
+        remaining = code
+        for k in reversed(range(10)):
+            weight = m.CELL_WEIGHTS[k]
+            if k >= 3:
+                on = remaining >= 8 * (k - 2)
+            else:
+                on = (code >> k) & 1
+            if on:
+                pulse_width = width * (0.4 if (cut == (cycle, k)) else 1.0)
+                start = (cycle + 0.3) * PERIOD
+                inside = (t >= start) & (t < start + pulse_width * PERIOD)
+                gates[k][inside] = vdd
+        _ = weight
+    return gates
+
+
+def test_cycle_codes_read_whole_pulses():
+    t = np.linspace(0, 6 * PERIOD, 60001)
+    codes = [7, 7, 8, 8, 63, 0]
+    edges = np.arange(7) * PERIOD
+    assert m.cycle_codes(t, gates_for(codes, t), edges, 1.2) == codes
+
+
+def test_cycle_codes_flag_a_cut_pulse():
+    t = np.linspace(0, 4 * PERIOD, 40001)
+    edges = np.arange(5) * PERIOD
+    values = m.cycle_codes(t, gates_for([7, 7, 8, 8], t, cut=(2, 3)), edges, 1.2)
+    assert values == [7, 7, None, 8]
+
+
+def test_runt_count():
+    assert m.count_runts([7, 7, 8, 8], 7, 8) == 0
+    assert m.count_runts([7, 15, 8, 8], 7, 8) == 1
+    assert m.count_runts([7, None, 8, 8], 7, 8) == 1
+    assert m.count_runts([7, 8, 7, 8], 7, 8) == 1
+    assert m.count_runts([63, 0, 0], 63, 0) == 0
+
+
+# files
+
+def test_load_table(tmp_path):
+    path = tmp_path / "x.dat"
+    path.write_text(" time a b\n 0 1 2\n 1 3 4\n 2 5 6\n")
+    table = m.load_table(path, ["time", "b"])
+    assert list(table["b"]) == [2, 4, 6]
+
+
+def test_load_table_failures(tmp_path):
+    with pytest.raises(m.MeasureError):
+        m.load_table(tmp_path / "none.dat", ["time"])
+    path = tmp_path / "x.dat"
+    path.write_text(" time a\n 0 1\n 1 3\n 2 5\n")
+    with pytest.raises(m.MeasureError):
+        m.load_table(path, ["time", "b"])
+    path.write_text(" time a\n 0 1\n 1 x3\n 2 5\n")
+    with pytest.raises(m.MeasureError):
+        m.load_table(path, ["time", "a"])
+    path.write_text(" time a\n 0 1\n 1 nan\n 2 5\n")
+    with pytest.raises(m.MeasureError):
+        m.load_table(path, ["time", "a"])
+    path.write_text(" time a\n 0 1 7\n 1 2\n 2 5\n")
+    with pytest.raises(m.MeasureError):
+        m.load_table(path, ["time", "a"])

@@ -1,0 +1,168 @@
+import math
+
+import numpy as np
+import pytest
+
+from gumra import measure as m
+from gumra import post
+
+F0 = 2.0e9
+PERIOD = 1.0 / F0
+HOLD = 24
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{x:.9e}" for x in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def stepped_record(amplitude_of, phase_of):
+    t = np.arange(len(m.STEPPED_CODES) * HOLD * 100 + 1) * PERIOD / 100
+    segment = np.minimum((t / (HOLD * PERIOD)).astype(int), len(m.STEPPED_CODES) - 1)
+    # code pins move just after a clock edge
+    segment = np.minimum(((t - 0.1 * PERIOD) / (HOLD * PERIOD)).astype(int).clip(0), len(m.STEPPED_CODES) - 1)
+    code = np.array(m.STEPPED_CODES)[segment]
+    amplitude = np.array([amplitude_of(c) for c in m.STEPPED_CODES])[segment]
+    phase = np.radians(np.array([phase_of(c) for c in m.STEPPED_CODES]))[segment]
+    columns = {"time": t}
+    columns["rfout"] = amplitude * np.cos(2 * math.pi * F0 * t + phase)
+    columns["clk_i"] = np.where((t / PERIOD) % 1.0 < 0.5, 1.2, 0.0)
+    columns["clk_q"] = np.where(((t / PERIOD) - 0.25) % 1.0 < 0.5, 1.2, 0.0)
+    columns["gate"] = np.where(((t / PERIOD) - 0.3) % 1.0 < 0.25, 1.2, 0.0)
+    columns["drain"] = 1.8 - 1.0 * np.cos(2 * math.pi * F0 * t - 2 * math.pi * 0.425)
+    for k in range(6):
+        columns[f"code{k}"] = np.where((code >> k) & 1, 1.2, 0.0)
+    columns["ivdd"] = np.full_like(t, -0.01)
+    columns["ivcasc"] = np.full_like(t, -0.04)
+    columns["vvdd"] = np.full_like(t, 1.2)
+    columns["vvcasc"] = np.full_like(t, 1.8)
+    return columns
+
+
+def figures(output):
+    values = {}
+    for line in output.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+def test_tx_figures(tmp_path, capsys):
+    write(tmp_path / "tx.dat", stepped_record(lambda c: 0.025 * c, lambda c: 0.1 * (63 - c)))
+    assert post.main(["post", "tx", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    amplitude = 0.025 * 63
+    pout = amplitude ** 2 / 100
+    assert values["pout_dbm"] == pytest.approx(10 * math.log10(pout / 1e-3), abs=0.02)
+    assert values["psupply_mw"] == pytest.approx(84.0, rel=1e-3)
+    assert values["pvcasc_mw"] == pytest.approx(72.0, rel=1e-3)
+    assert values["eff_pct"] == pytest.approx(100 * pout / 0.084, rel=5e-3)
+    assert values["rising_steps"] == 7
+    assert values["ampm_deg"] == pytest.approx(5.5, abs=0.1)
+    assert values["drain_min_v"] == pytest.approx(0.8, abs=0.01)
+    assert values["drain_peak_v"] == pytest.approx(2.8, abs=0.01)
+
+
+def test_tx_dead_cells(tmp_path, capsys):
+    write(tmp_path / "tx.dat", stepped_record(lambda c: 0.025 * min(c, 56), lambda c: 0.0))
+    assert post.main(["post", "tx", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["rising_steps"] == 6
+
+
+def test_tx_wrong_codes_fail(tmp_path, capsys):
+    columns = stepped_record(lambda c: 0.025 * c, lambda c: 0.0)
+    columns["code3"] = np.zeros_like(columns["time"])
+    write(tmp_path / "tx.dat", columns)
+    assert post.main(["post", "tx", str(tmp_path)]) == 1
+
+
+def test_tx_missing_column_fails(tmp_path):
+    columns = stepped_record(lambda c: 0.025 * c, lambda c: 0.0)
+    del columns["gate"]
+    write(tmp_path / "tx.dat", columns)
+    assert post.main(["post", "tx", str(tmp_path)]) == 1
+
+
+def test_missing_folder_or_bench(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["post", "tx"]) == 2
+    assert post.main(["post", "nobench", str(tmp_path)]) == 2
+    assert post.main(["post", "tx", str(tmp_path)]) == 1
+
+
+def test_ripple_sideband(tmp_path, capsys):
+    t = np.arange(100 * 100 + 1) * PERIOD / 100
+    fm = 50e6
+    envelope = 1.0 + 2 * 0.01 * np.cos(2 * math.pi * fm * t)
+    columns = {"time": t, "rfout": envelope * np.cos(2 * math.pi * F0 * t),
+               "clk_i": np.where((t / PERIOD) % 1.0 < 0.5, 1.2, 0.0)}
+    write(tmp_path / "ripple.dat", columns)
+    assert post.main(["post", "ripple", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["sideband_dbc"] == pytest.approx(-40.0, abs=0.05)
+
+
+def test_dnl_from_file(tmp_path, capsys):
+    codes = np.arange(64)
+    current = 2.5e-3 * codes
+    current[8:] += 0.25 * 2.5e-3
+    write(tmp_path / "dnl.dat", {"code": codes, "idrain": current})
+    assert post.main(["post", "dnl", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    lsb = current[63] / 63
+    assert values["dnl_lsb"] == pytest.approx((1.25 * 2.5e-3 - lsb) / lsb, rel=1e-4)
+    assert values["fullscale_ma"] == pytest.approx(1e3 * current[63])
+
+
+def test_word_counts_a_mixed_cycle(tmp_path, capsys):
+    cycles = 48
+    t = np.linspace(0, cycles * PERIOD, cycles * 200 + 1)
+    pins = np.where(t < 16 * PERIOD, 7, 8)
+    sequence = [7] * 20 + [15] + [8] * (cycles - 21)
+    gates = __import__("test_measure").gates_for(sequence, t)
+    columns = {"time": t, "clk_i": np.where((t / PERIOD) % 1.0 < 0.5, 1.2, 0.0)}
+    for k in range(10):
+        columns[f"g{k}"] = gates[k]
+    for k in range(6):
+        columns[f"code{k}"] = np.where((pins >> k) & 1, 1.2, 0.0)
+    write(tmp_path / "word.dat", columns)
+    assert post.main(["post", "word", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["runts"] == 1
+
+
+def test_pulse_conduction_per_weight(tmp_path, capsys):
+    t = np.linspace(0, 12 * PERIOD, 12 * 1000 + 1)
+    columns = {"time": t, "clk_i": np.where((t / PERIOD) % 1.0 < 0.5, 1.2, 0.0)}
+    for weight, duty in ((1, 0.24), (2, 0.25), (4, 0.25), (8, 0.26)):
+        columns[f"i{weight}"] = np.where(((t / PERIOD) - 0.3) % 1.0 < duty, 2.5e-3 * weight, 0.0)
+    write(tmp_path / "pulse.dat", columns)
+    assert post.main(["post", "pulse", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["conduction_w1_pct"] == pytest.approx(24.0, abs=0.1)
+    assert values["conduction_w8_pct"] == pytest.approx(26.0, abs=0.1)
+    assert values["conduction_min_pct"] == pytest.approx(24.0, abs=0.1)
+    assert values["conduction_max_pct"] == pytest.approx(26.0, abs=0.1)
+    assert values["conduction_spread_pct"] == pytest.approx(100 * 2 / 25.0, rel=0.02)
+
+
+def test_bandwidth_from_files(tmp_path, capsys):
+    for mhz, amplitude in ((1800, 1.0), (1900, 1.5), (2000, 1.6), (2100, 1.5), (2200, 1.0)):
+        frequency = mhz * 1e6
+        t = np.linspace(0, 12 / frequency, 12 * 200 + 1)
+        columns = {"time": t, "rfout": amplitude * np.sin(2 * math.pi * frequency * t),
+                   "clk_i": np.where((t * frequency) % 1.0 < 0.5, 1.2, 0.0)}
+        write(tmp_path / f"bw_{mhz}.dat", columns)
+    assert post.main(["post", "bw", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    drop = 20 * math.log10(1.6 / 1.5)
+    assert values["bw1db_mhz"] == pytest.approx(2 * (100 + 100 * (1 - drop) / (20 * math.log10(1.5) - 0) ), rel=0.02)
+
+
+def test_short_hold_fails(tmp_path):
+    columns = stepped_record(lambda c: 0.025 * c, lambda c: 0.0)
+    t = columns["time"]
+    late = (t > 2 * HOLD * PERIOD) & (t < 2 * HOLD * PERIOD + 18 * PERIOD)
+    columns["code3"] = np.where(late, 0.0, columns["code3"])
+    write(tmp_path / "tx.dat", columns)
+    assert post.main(["post", "tx", str(tmp_path)]) == 1
