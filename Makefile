@@ -1,7 +1,8 @@
 PYTHON ?= python3
 BUILD := build
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test signoff tx clean
+.PHONY: all rtl test tx clean
 
 all: rtl
 
@@ -13,7 +14,7 @@ $(BUILD)/rtl/gumra_dec.vvp: rtl/gumra_dec.sv rtl/gumra_dec_cosim.sv
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/gumra.toml
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 tx: rtl
 	signoff sim signoff/gumra.toml tx --corner tt
