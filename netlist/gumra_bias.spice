@@ -1,0 +1,39 @@
+* gumra_bias: replica unit for vbn, replica stack for vcg
+
+.subckt gumra_bias iref vbn vcg vdd vcasc vss
+
+* reference mirror
+* long channels: the two drains sit up to 0.4 V apart
+xnref iref iref vss vss sg13_lv_nmos w=4u l=8u ng=1 m=16
+xnout pd iref vss vss sg13_lv_nmos w=4u l=8u ng=1 m=16
+xncg pc iref vss vss sg13_lv_nmos w=4u l=8u ng=1 m=16
+
+* pmos mirror 5:32, 640 uA into the replica
+xpref pd pd vdd vdd sg13_lv_pmos w=16u l=2u ng=2 m=5
+xpout rd pd vdd vdd sg13_lv_pmos w=16u l=2u ng=2 m=32
+
+* replica unit, a quarter of a unit with its switch held on
+* the cascode is a third of a unit, not a quarter: the lower density offsets
+* the threshold drop that the array cascode sees at its higher drain voltage
+xrcc rd vcg rc vss sg13_hv_nmos w=40u l=0.45u ng=4 m=1
+xrcs rc rd rs vss sg13_lv_nmos w=24u l=0.18u ng=4 m=1
+xrsw rs vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+
+* vbn isolation and decoupling
+xrbn rd vbn vss rppd w=2u l=4u
+xcbn vbn vss cap_cmim w=316u l=316u
+
+* cascode gate stack from vcasc
+xhref pc pc vcasc vcasc sg13_hv_pmos w=4u l=1u ng=1 m=4
+xhout vcgi pc vcasc vcasc sg13_hv_pmos w=4u l=1u ng=1 m=4
+* one cascode finger at the unit current density
+xgcc vcgi vcgi gc vss sg13_hv_nmos w=5u l=0.45u ng=1 m=1
+* current-source drop, about 0.23 V at 100 uA
+xgr gc gs vss rppd w=1u l=10u
+xgsw gs vdd vss vss sg13_lv_nmos w=1.35u l=0.13u ng=1 m=1
+
+* vcg isolation and decoupling
+xrcg vcgi vcg vss rppd w=2u l=4u
+xccg vcg vss cap_cmim w=316u l=316u
+
+.ends gumra_bias
