@@ -12,6 +12,9 @@ rbw_vcasc vcasc_bw vcasc 0.1
 lbw_vss vss vss_bw 0.25n
 rbw_vss vss_bw 0 0.025
 
+* ground pads to the board; without them vss hangs on its bond wires alone and the step control collapses at clock edges
+cpad_vss vss 0 2p
+
 * reference current with a finite output resistance
 iiref vdd_src iref 100u
 riref vdd_src iref 1meg

@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -32,8 +31,7 @@ def clock_edges(table):
     return edges
 
 
-def carrier(table, edges, start, stop):
-    cycles = int(round((stop - start) / np.median(np.diff(edges))))
+def carrier(table, start, stop, cycles=WINDOW_CYCLES):
     # windows open on a clk_i rising edge, so the phasor's angle is the phase against clk_i
     rf = m.phasor(table["time"], table["rfout"], start, stop, cycles)
     return rf, math.degrees(np.angle(rf))
@@ -66,7 +64,7 @@ def tx(folder):
 
     amplitudes, phases = [], []
     for (code, _, _), (start, stop) in zip(runs, windows):
-        rf, phase = carrier(table, edges, start, stop)
+        rf, phase = carrier(table, start, stop)
         amplitudes.append(abs(rf))
         phases.append(phase)
         emit(f"pout_c{code}_dbm", m.power_dbm(abs(rf)))
@@ -113,22 +111,23 @@ def ripple(folder):
 
 
 def bw(folder):
-    files = sorted(folder.glob("bw_*.dat"))
-    if len(files) < 3:
+    table = m.load_table(folder / "bw.dat", ["time", "rfout", "clk_i", "freq"])
+    t = table["time"]
+    m.check_time(t)
+    edges = clock_edges(table)
+    # the marker holds the frequency in GHz on a 100 MHz grid
+    steps = m.segments(t, 100 * np.rint(table["freq"] * 10).astype(int))
+    if len(steps) < 3:
         raise m.MeasureError("fewer than three frequencies")
     frequencies, powers = [], []
-    for path in files:
-        match = re.fullmatch(r"bw_(\d+)\.dat", path.name)
-        if not match:
-            raise m.MeasureError(f"{path.name}: no frequency in the name")
-        table = m.load_table(path, ["time", "rfout", "clk_i"])
-        m.check_time(table["time"])
-        edges = clock_edges(table)
-        start, stop = m.cycle_window(edges, edges[-1], WINDOW_CYCLES)
-        rf, _ = carrier(table, edges, start, stop)
-        frequencies.append(1e6 * int(match.group(1)))
+    for mhz, start, stop in steps:
+        window = m.cycle_window(edges, stop, WINDOW_CYCLES)
+        if window[0] < start:
+            raise m.MeasureError(f"{mhz} MHz held for fewer than {WINDOW_CYCLES} cycles")
+        rf, _ = carrier(table, *window)
+        frequencies.append(1e6 * mhz)
         powers.append(m.power_dbm(abs(rf)))
-        emit(f"pout_{match.group(1)}mhz_dbm", powers[-1])
+        emit(f"pout_{mhz}mhz_dbm", powers[-1])
     emit("bw1db_mhz", m.one_dB_bandwidth(frequencies, powers, CENTRE_HZ) / 1e6)
 
 

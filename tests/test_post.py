@@ -146,17 +146,37 @@ def test_pulse_conduction_per_weight(tmp_path, capsys):
     assert values["conduction_spread_pct"] == pytest.approx(100 * 2 / 25.0, rel=0.02)
 
 
-def test_bandwidth_from_files(tmp_path, capsys):
-    for mhz, amplitude in ((1800, 1.0), (1900, 1.5), (2000, 1.6), (2100, 1.5), (2200, 1.0)):
+def test_bandwidth_from_one_stepped_record(tmp_path, capsys):
+    steps = ((1800, 1.0), (1900, 1.5), (2000, 1.6), (2100, 1.5), (2200, 1.0))
+    times, rf, clock, marker = [], [], [], []
+    phase_start, t_start = 0.0, 0.0
+    for mhz, amplitude in steps:
         frequency = mhz * 1e6
-        t = np.linspace(0, 12 / frequency, 12 * 200 + 1)
-        columns = {"time": t, "rfout": amplitude * np.sin(2 * math.pi * frequency * t),
-                   "clk_i": np.where((t * frequency) % 1.0 < 0.5, 1.2, 0.0)}
-        write(tmp_path / f"bw_{mhz}.dat", columns)
+        t = t_start + np.arange(12 * 200) / (200 * frequency)
+        phase = phase_start + (t - t_start) * frequency
+        times.append(t)
+        rf.append(amplitude * np.sin(2 * math.pi * phase))
+        clock.append(np.where(phase % 1.0 < 0.5, 1.2, 0.0))
+        marker.append(np.full_like(t, mhz / 1e3))
+        t_start += 12 / frequency
+        phase_start += 12
+    columns = {"time": np.concatenate(times), "rfout": np.concatenate(rf),
+               "clk_i": np.concatenate(clock), "freq": np.concatenate(marker)}
+    write(tmp_path / "bw.dat", columns)
     assert post.main(["post", "bw", str(tmp_path)]) == 0
     values = figures(capsys.readouterr().out)
+    assert values["pout_2000mhz_dbm"] == pytest.approx(m.power_dbm(1.6), abs=0.02)
+    assert values["pout_1800mhz_dbm"] == pytest.approx(m.power_dbm(1.0), abs=0.02)
     drop = 20 * math.log10(1.6 / 1.5)
-    assert values["bw1db_mhz"] == pytest.approx(2 * (100 + 100 * (1 - drop) / (20 * math.log10(1.5) - 0) ), rel=0.02)
+    expected = 2 * (100 + 100 * (1 - drop) / (20 * math.log10(1.5)))
+    assert values["bw1db_mhz"] == pytest.approx(expected, rel=0.02)
+
+
+def test_bandwidth_needs_the_marker(tmp_path):
+    t = np.linspace(0, 12 / 2e9, 2401)
+    write(tmp_path / "bw.dat", {"time": t, "rfout": np.sin(2 * math.pi * 2e9 * t),
+                                "clk_i": np.where((t * 2e9) % 1.0 < 0.5, 1.2, 0.0)})
+    assert post.main(["post", "bw", str(tmp_path)]) == 1
 
 
 def test_short_hold_fails(tmp_path):
