@@ -1,0 +1,50 @@
+* mos junction areas are left at 0, so the models compute as, ad, ps and pd
+
+.subckt gumra_drv pulse en g vdd vss weight=1
+
+* the switch-gate wire is about 10 fF plus 5 fF a unit, so the gate path is
+* scaled by weight plus 0.4 (set on the drain current) to give every cell the
+* same gate waveform; two fingers a weight keep the drain junction per micron equal
+.param scale={weight+0.4}
+
+* local pulse complement for the latch
+xnk pulse_b pulse vss vss sg13_lv_nmos w=1u l=0.13u
+xpk pulse_b pulse vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* en is buffered so that its arrival tracks the pulse chain over corners
+xnb1 en_b en vss vss sg13_lv_nmos w=1u l=0.13u
+xpb1 en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u
+xnb2 en_d en_b vss vss sg13_lv_nmos w=2u l=0.13u
+xpb2 en_d en_b vdd vdd sg13_lv_pmos w=4u l=0.13u
+
+* latch, transparent while pulse is low; en to q must settle well inside the
+* low phase, because a late q cuts a conduction pulse short
+xnt en_d pulse_b x vss sg13_lv_nmos w=2u l=0.13u
+xpt en_d pulse x vdd sg13_lv_pmos w=2u l=0.13u
+xn1 x_b x vss vss sg13_lv_nmos w=3u l=0.13u
+xp1 x_b x vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+* q drives the en side of the nand, which grows with weight
+xn2 q x_b vss vss sg13_lv_nmos w={1.2e-6*weight} l=0.13u
+xp2 q x_b vdd vdd sg13_lv_pmos w={2.4e-6*weight} l=0.13u
+* weak feedback, only has to hold x
+xnf q pulse x vss sg13_lv_nmos w=0.3u l=0.13u
+xpf q pulse_b x vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* nand, pulse input next to the output
+* about 10 fF of pulse input a unit, fanout near 3 into the output inverter
+xna gate_b pulse mid vss sg13_lv_nmos w={3e-6*scale} l=0.13u ng={2*weight}
+xne mid q vss vss sg13_lv_nmos w={3e-6*scale} l=0.13u ng={2*weight}
+xpa gate_b pulse vdd vdd sg13_lv_pmos w={3e-6*scale} l=0.13u ng={2*weight}
+* only holds gate_b high while en is low
+xpe gate_b q vdd vdd sg13_lv_pmos w={0.6e-6*scale} l=0.13u ng={2*weight}
+
+* switch-gate inverter, about 65 fF of switch gate and wire a unit
+* the pmos sets the turn-on edge, which the cell current follows only near the
+* top of the swing; the nmos sets the turn-off edge and with it the conduction
+xno g gate_b vss vss sg13_lv_nmos w={6e-6*scale} l=0.13u ng={2*weight}
+xpo g gate_b vdd vdd sg13_lv_pmos w={8e-6*scale} l=0.13u ng={4*weight}
+
+* decoupling, 1.9 pF a unit against the 1 nH vdd bond wire
+xdec vdd vss cap_cmim w=36u l=36u m={weight}
+
+.ends gumra_drv
