@@ -43,14 +43,15 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save clk_i i(vm1) i(vm2) i(vm4) i(vm8) i(vmdd) vdd_chain
-tran 1p 8n 4n 1p
+* nine clk_i edges for the eight-cycle window of the post
+tran 1p 9n 4.4n 1p
 let i1 = i(vm1)
 let i2 = i(vm2)
 let i4 = i(vm4)
 let i8 = i(vm8)
 wrdata pulse.dat clk_i i1 i2 i4 i8
 let pchain = 1000 * v(vdd_chain) * i(vmdd)
-meas tran pchain_avg avg pchain from=6n to=8n
+meas tran pchain_avg avg pchain from=5n to=9n
 let pdrv_mw = pchain_avg
 print pdrv_mw
 .endc

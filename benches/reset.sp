@@ -18,7 +18,8 @@ vclkq clk_q_src 0 pwl(0 0
 + 2.625n 0 2.65n {vdd} 2.875n {vdd} 2.9n 0 3.125n 0 3.15n {vdd})
 rclki clk_i_src clk_i 100
 rclkq clk_q_src clk_q 100
-vclkw clk_w_src 0 pulse(0 {vdd} {tw_phase} 25p 25p {4/f0-25p} {8/f0})
+* first word clock at 1 ns, after reset is released, so code 63 is on the gates before the clocks stop
+vclkw clk_w_src 0 pulse(0 {vdd} {1n+tw_phase} 25p 25p {4/f0-25p} {8/f0})
 rclkw clk_w_src clk_w 100
 vrst rst_src 0 pwl(0 0 0.1n 0 0.125n {vdd} {trst} {vdd} {trst+25p} 0)
 rrst rst_src rst_n 100
@@ -73,14 +74,14 @@ vmpower drain_src pdrain 0
 
 * rshunt takes the supply bond-wire node past a timestep failure
 .option rshunt=1e12
-.tran 2p 7.1n
+.tran 2p 10.1n
 
 .control
 save i(vmrun) i(vmpower)
 run
 meas tran stuck_avg avg i(vmrun) from=3.5n to=4n
-meas tran off_avg avg i(vmrun) from=6.1n to=7.1n
-meas tran powerup_avg avg i(vmpower) from=6.1n to=7.1n
+meas tran off_avg avg i(vmrun) from=9.1n to=10.1n
+meas tran powerup_avg avg i(vmpower) from=9.1n to=10.1n
 let stuck = stuck_avg * 1000
 let off = off_avg * 1000
 let offpu = powerup_avg * 1000

@@ -1,5 +1,5 @@
 gumra supply ripple at code 63
-.param f0=2e9 ripple_vpp=0.05 dec_delay=250p tw_phase=100p
+.param f0=2e9 ripple_vpp=0.05 dec_delay=250p tw_phase=75p
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/clocks.inc
 .include $ROOT/netlist/gumra.spice
@@ -16,6 +16,7 @@ rcode4 code_src code4 1k
 rcode5 code_src code5 1k
 
 * 30 ns for reset, word and supply settling, then two ripple periods
+.option reltol=1e-3
 .tran 5p 70n
 
 .control

@@ -1,5 +1,5 @@
 gumra stepped transient
-.param f0=2e9 ripple_vpp=0 dec_delay=250p tw_phase=100p
+.param f0=2e9 ripple_vpp=0 dec_delay=250p tw_phase=75p
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/clocks.inc
 .include $ROOT/netlist/gumra.spice
@@ -23,7 +23,7 @@ rcode4 code4_src code4 1k
 rcode5 code5_src code5 1k
 
 * rshunt and the 4 ps step take tt and ff_hot past a timestep failure at a clock edge
-.option rshunt=1e12
+.option rshunt=1e12 reltol=1e-3
 .tran 4p {tstop}
 
 .control

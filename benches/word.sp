@@ -13,7 +13,7 @@ xdut vdd vcasc vss clk_i clk_q clk_w rst_n code0 code1 code2 code3 code4 code5 i
 vcode0 code0_src 0 pwl(0 {vdd} {t8} {vdd} {t8+50p} 0 {t55} 0 {t55+50p} {vdd} {t56} {vdd} {t56+50p} 0 {t63} 0 {t63+50p} {vdd} {t0} {vdd} {t0+50p} 0)
 vcode1 code1_src 0 pwl(0 {vdd} {t8} {vdd} {t8+50p} 0 {t55} 0 {t55+50p} {vdd} {t56} {vdd} {t56+50p} 0 {t63} 0 {t63+50p} {vdd} {t0} {vdd} {t0+50p} 0)
 vcode2 code2_src 0 pwl(0 {vdd} {t8} {vdd} {t8+50p} 0 {t55} 0 {t55+50p} {vdd} {t56} {vdd} {t56+50p} 0 {t63} 0 {t63+50p} {vdd} {t0} {vdd} {t0+50p} 0)
-vcode3 code3_src 0 pwl(0 0 {t8} 0 {t8+50p} {vdd} {t0} {vdd} {t0+50p} 0)
+vcode3 code3_src 0 pwl(0 0 {t8} 0 {t8+50p} {vdd} {t55} {vdd} {t55+50p} 0 {t56} 0 {t56+50p} {vdd} {t0} {vdd} {t0+50p} 0)
 vcode4 code4_src 0 pwl(0 0 {t55} 0 {t55+50p} {vdd} {t0} {vdd} {t0+50p} 0)
 vcode5 code5_src 0 pwl(0 0 {t55} 0 {t55+50p} {vdd} {t0} {vdd} {t0+50p} 0)
 rcode0 code0_src code0 100
@@ -25,7 +25,7 @@ rcode5 code5_src code5 100
 
 * en and pulse at the drivers are kept for the latch timing margins
 * rshunt takes the supply bond-wire node past a timestep failure
-.option rshunt=1e12
+.option rshunt=1e12 reltol=1e-3
 .tran 4p {tstop}
 
 .control

@@ -130,12 +130,22 @@ def decode_code(table, level):
     return sum(bit.astype(int) << k for k, bit in enumerate(bits))
 
 
-def segments(t, code):
-    """Runs of one code as (code, start, stop)."""
+def segments(t, code, shortest=0.0):
+    """Runs of one code as (code, start, stop); runs shorter than shortest, where pins pass through
+    other codes on their way, are dropped into the transition."""
     change = np.nonzero(np.diff(code) != 0)[0]
     starts = np.concatenate(([0], change + 1))
     stops = np.concatenate((change + 1, [len(code) - 1]))
-    return [(int(code[a]), float(t[a]), float(t[b])) for a, b in zip(starts, stops)]
+    runs = []
+    for a, b in zip(starts, stops):
+        value, start, stop = int(code[a]), float(t[a]), float(t[b])
+        if stop - start < shortest and b != len(code) - 1:
+            continue
+        if runs and runs[-1][0] == value:
+            runs[-1] = (value, runs[-1][1], stop)
+        else:
+            runs.append((value, start, stop))
+    return runs
 
 
 def cycle_window(edges, t_stop, cycles):

@@ -13,6 +13,7 @@ WINDOW_CYCLES = 8
 RIPPLE_HZ = 50e6
 RIPPLE_PERIODS = 2
 WORD_CYCLES = 8
+PIN_SETTLE = 200e-12
 CENTRE_HZ = 2.0e9
 
 CODE_PINS = [f"code{k}" for k in range(6)]
@@ -38,7 +39,7 @@ def carrier(table, start, stop, cycles=WINDOW_CYCLES):
 
 
 def stepped_windows(table, edges, level):
-    runs = m.segments(table["time"], m.decode_code(table, level))
+    runs = m.segments(table["time"], m.decode_code(table, level), PIN_SETTLE)
     if runs and runs[0][0] == 0:
         runs = runs[1:]
     codes = tuple(code for code, _, _ in runs)
@@ -77,8 +78,6 @@ def tx(folder):
     grid, drain = m.resample(t, table["drain"], start, stop, cycles)
     _, gate = m.resample(t, table["gate"], start, stop, cycles)
     conducting = gate > 0.5 * vdd
-    if not conducting.any():
-        raise m.MeasureError("switch gate never high at code 63")
     settled = t >= windows[0][0]
 
     emit("pout_dbm", m.power_dbm(amplitudes[-1]))
@@ -88,8 +87,12 @@ def tx(folder):
     emit("eff_pct", 100.0 * pout / (pvdd + pvcasc))
     emit("ampm_deg", m.phase_spread(phases[::-1]))
     emit("rising_steps", m.rising_steps(m.STEPPED_CODES, amplitudes))
-    emit("drain_min_v", float(drain[conducting].min()))
     emit("drain_peak_v", float(table["drain"][settled].max()))
+    # no conduction window, no headroom figure: its row then fails as not measured
+    if conducting.any():
+        emit("drain_min_v", float(drain[conducting].min()))
+    else:
+        print("post: switch gate never high at code 63, so drain_min_v is not measured", file=sys.stderr)
 
 
 def ripple(folder):
@@ -158,7 +161,7 @@ def word(folder):
     vdd = float(np.max(table["clk_i"]))
     edges = clock_edges(table)
     period = float(np.median(np.diff(edges)))
-    runs = m.segments(t, m.decode_code(table, 0.5 * vdd))
+    runs = m.segments(t, m.decode_code(table, 0.5 * vdd), PIN_SETTLE)
     if len(runs) < 2:
         raise m.MeasureError("the word never changes")
     gates = [table[name] for name in GATES]

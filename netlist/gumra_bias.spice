@@ -19,8 +19,8 @@ xrcc rd vcg rc vss sg13_hv_nmos w=40u l=0.45u ng=4 m=1
 xrcs rc rd rs vss sg13_lv_nmos w=24u l=0.18u ng=4 m=1
 xrsw rs vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 
-* vbn isolation and decoupling
-xrbn rd vbn vss rppd w=2u l=4u
+* vbn isolation of about 50 ohm, for an 8 ns time constant, and decoupling
+xrbn rd vbn vss rppd w=10u l=2u
 xcbn vbn vss cap_cmim w=316u l=316u
 
 * cascode gate stack from vcasc
@@ -33,7 +33,7 @@ xgr gc gs vss rppd w=1u l=10u
 xgsw gs vdd vss vss sg13_lv_nmos w=1.35u l=0.13u ng=1 m=1
 
 * vcg isolation and decoupling
-xrcg vcgi vcg vss rppd w=2u l=4u
+xrcg vcgi vcg vss rppd w=10u l=2u
 xccg vcg vss cap_cmim w=316u l=316u
 
 .ends gumra_bias

@@ -2,25 +2,34 @@
 
 .subckt gumra_pulse clk_i clk_q rst_n pulse vdd vss
 
+* clock buffers
+* both clocks are buffered before the nand, because a 50% clock keeps its
+* width through slow edges and a 25% pulse does not; the input inverters load
+* each 100 ohm clock source with about 25 fF
+xnia clk_i_b clk_i vss vss sg13_lv_nmos w=7u l=0.13u ng=2
+xpia clk_i_b clk_i vdd vdd sg13_lv_pmos w=14u l=0.13u ng=2
+xnib clk_i_d clk_i_b vss vss sg13_lv_nmos w=24u l=0.13u ng=4
+xpib clk_i_d clk_i_b vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8
+xnqa clk_q_b clk_q vss vss sg13_lv_nmos w=7u l=0.13u ng=2
+xpqa clk_q_b clk_q vdd vdd sg13_lv_pmos w=14u l=0.13u ng=2
+xnqb clk_q_d clk_q_b vss vss sg13_lv_nmos w=24u l=0.13u ng=4
+xpqb clk_q_d clk_q_b vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8
+
 * nand3, clk_q on top because its rising edge starts the pulse
-* 8 um a stack device, so each clock pin loads its 100 ohm source with about 25 fF
-xnq and_b clk_q n1 vss sg13_lv_nmos w=8u l=0.13u ng=2
-xni n1 clk_i n2 vss sg13_lv_nmos w=8u l=0.13u ng=2
-xnr n2 rst_n vss vss sg13_lv_nmos w=8u l=0.13u ng=2
-xpq and_b clk_q vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
-xpi and_b clk_i vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
+* the pull-down is stronger than the pull-up, so the pulse leaves the nand
+* wider than 125 ps; the extra width grows with the stage delay and offsets
+* the later turn-on of the cell current at the slow corners
+xnq and_b clk_q_d n1 vss sg13_lv_nmos w=66u l=0.13u ng=11
+xni n1 clk_i_d n2 vss sg13_lv_nmos w=66u l=0.13u ng=11
+xnr n2 rst_n vss vss sg13_lv_nmos w=66u l=0.13u ng=11
+xpq and_b clk_q_d vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8
+xpi and_b clk_i_d vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8
 * rst_n is static while the carrier runs
 xpr and_b rst_n vdd vdd sg13_lv_pmos w=1u l=0.13u
 
-* inverter and a fanout-of-three buffer onto the pulse net
-xn1 and and_b vss vss sg13_lv_nmos w=5u l=0.13u ng=2
-xp1 and and_b vdd vdd sg13_lv_pmos w=11u l=0.13u ng=2
-xn2 buf_b and vss vss sg13_lv_nmos w=15u l=0.13u ng=4
-xp2 buf_b and vdd vdd sg13_lv_pmos w=33u l=0.13u ng=8
-* the pulse net carries about 0.8 pF of driver inputs; the strong pmos keeps
-* the rising edge fast enough for the slow corners
-xn3 pulse buf_b vss vss sg13_lv_nmos w=55u l=0.13u ng=10
-xp3 pulse buf_b vdd vdd sg13_lv_pmos w=110u l=0.13u ng=22
+* pulse net driver, about 0.8 pF of driver inputs
+xno pulse and_b vss vss sg13_lv_nmos w=60u l=0.13u ng=12
+xpo pulse and_b vdd vdd sg13_lv_pmos w=140u l=0.13u ng=28
 
 * wire to the ten drivers
 xwp pulse vss cparasitic c=40f

@@ -283,3 +283,16 @@ def test_load_table_failures(tmp_path):
     path.write_text(" time a\n 0 1 7\n 1 2\n 2 5\n")
     with pytest.raises(m.MeasureError):
         m.load_table(path, ["time", "a"])
+
+
+def test_segments_drop_codes_passed_on_the_way():
+    t = np.array([0.0, 1.0, 2.0, 2.05, 2.1, 3.0, 4.0])
+    code = np.array([7, 7, 7, 0, 8, 8, 8])
+    assert m.segments(t, code) == [(7, 0.0, 2.05), (0, 2.05, 2.1), (8, 2.1, 4.0)]
+    assert m.segments(t, code, 0.2) == [(7, 0.0, 2.05), (8, 2.1, 4.0)]
+
+
+def test_segments_merge_a_code_around_a_glitch():
+    t = np.array([0.0, 1.0, 1.05, 1.1, 3.0])
+    code = np.array([7, 7, 15, 7, 7])
+    assert m.segments(t, code, 0.2) == [(7, 0.0, 3.0)]

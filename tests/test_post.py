@@ -186,3 +186,15 @@ def test_short_hold_fails(tmp_path):
     columns["code3"] = np.where(late, 0.0, columns["code3"])
     write(tmp_path / "tx.dat", columns)
     assert post.main(["post", "tx", str(tmp_path)]) == 1
+
+
+def test_tx_without_conduction_leaves_out_the_headroom(tmp_path, capsys):
+    columns = stepped_record(lambda c: 0.025 * c, lambda c: 0.0)
+    columns["gate"] = np.zeros_like(columns["time"])
+    write(tmp_path / "tx.dat", columns)
+    assert post.main(["post", "tx", str(tmp_path)]) == 0
+    captured = capsys.readouterr()
+    values = figures(captured.out)
+    assert "drain_min_v" not in values
+    assert "pout_dbm" in values
+    assert "drain_min_v is not measured" in captured.err
