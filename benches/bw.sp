@@ -1,5 +1,5 @@
 gumra output power against carrier frequency at code 63
-.param ripple_vpp=0 dec_delay=250p tw_phase=75p
+.param ripple_vpp=0 dec_delay=250p tw_phase=165p
 .include $ROOT/benches/supplies.inc
 .include $ROOT/netlist/gumra.spice
 

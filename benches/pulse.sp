@@ -1,5 +1,5 @@
 gumra pulse generator and drivers into their cells
-.param f0=2e9 tw_phase=75p ripple_vpp=0
+.param f0=2e9 tw_phase=165p ripple_vpp=0
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/clocks.inc
 .include $ROOT/netlist/gumra_bias.spice

@@ -1,5 +1,5 @@
 gumra reset with the carrier clocks stopped high
-.param f0=2e9 ripple_vpp=0 dec_delay=250p tw_phase=75p
+.param f0=2e9 ripple_vpp=0 dec_delay=250p tw_phase=165p
 .include $ROOT/benches/supplies.inc
 .include $ROOT/netlist/gumra_dec.spice
 .include $ROOT/netlist/gumra_bias.spice
@@ -83,10 +83,17 @@ meas tran stuck_avg avg i(vmrun) from=3.5n to=4n
 meas tran off_avg avg i(vmrun) from=9.1n to=10.1n
 meas tran powerup_avg avg i(vmpower) from=9.1n to=10.1n
 let stuck = stuck_avg * 1000
-let off = off_avg * 1000
-let offpu = powerup_avg * 1000
+let running = off_avg * 1000
+let powerup = powerup_avg * 1000
+
+* the row takes the worse of the two cases
+let off = running
+if powerup > running
+  let off = powerup
+end
 echo "stuck_current_ma = $&stuck"
+echo "off_current_running_ma = $&running"
+echo "off_current_powerup_ma = $&powerup"
 echo "off_current_ma = $&off"
-echo "off_current_powerup_ma = $&offpu"
 .endc
 .end

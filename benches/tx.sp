@@ -1,5 +1,5 @@
 gumra stepped transient
-.param f0=2e9 ripple_vpp=0 dec_delay=250p tw_phase=75p
+.param f0=2e9 ripple_vpp=0 dec_delay=250p tw_phase=165p
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/clocks.inc
 .include $ROOT/netlist/gumra.spice

@@ -195,6 +195,33 @@ def one_dB_bandwidth(frequencies, powers_dbm, centre):
     return float(f_high - f_low)
 
 
+def cycle_edges_between_pulses(t, gates, edges, vdd):
+    """Clock edges moved to the middle of the time that the gates are off.
+
+    The gate pulses lag clk_i by a corner-dependent delay and can run past its next rising edge, so
+    cycles are cut half a period away from the median pulse centre instead.
+    """
+    envelope = np.max(np.vstack(gates), axis=0)
+    rises = rising_edges(t, envelope, 0.5 * vdd)
+    falls = rising_edges(t, -envelope, -0.5 * vdd)
+    if len(rises) == 0 or len(falls) == 0:
+        raise MeasureError("no gate pulse")
+    period = float(np.median(np.diff(edges)))
+    centres = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            centres.append(0.5 * (rise + later[0]))
+    if not centres:
+        raise MeasureError("no whole gate pulse")
+    lag = np.array([(c - edges[edges <= c][-1]) for c in centres if np.any(edges <= c)])
+    if len(lag) == 0:
+        raise MeasureError("gate pulses before the first clock edge")
+    shift = (float(np.median(lag)) + 0.5 * period) % period
+    moved = edges + shift
+    return moved[moved <= t[-1]]
+
+
 def cycle_codes(t, gates, edges, vdd):
     """Per carrier cycle, the code that the switch gates carried, or None where a gate pulse was cut.
 

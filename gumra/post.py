@@ -165,6 +165,7 @@ def word(folder):
     if len(runs) < 2:
         raise m.MeasureError("the word never changes")
     gates = [table[name] for name in GATES]
+    edges = m.cycle_edges_between_pulses(t, gates, edges, vdd)
     runts = 0
     for (old, _, change), (new, _, stop) in zip(runs[:-1], runs[1:]):
         first = change - 4 * period

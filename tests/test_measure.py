@@ -217,7 +217,7 @@ def test_one_db_bandwidth_needs_the_centre():
 
 # word changes
 
-def gates_for(codes, t, width=0.25, vdd=1.2, cut=None):
+def gates_for(codes, t, width=0.25, vdd=1.2, cut=None, start=0.3):
     gates = [np.zeros_like(t) for _ in m.CELL_WEIGHTS]
     for cycle, code in enumerate(codes):
         remaining = code
@@ -229,8 +229,8 @@ def gates_for(codes, t, width=0.25, vdd=1.2, cut=None):
                 on = (code >> k) & 1
             if on:
                 pulse_width = width * (0.4 if (cut == (cycle, k)) else 1.0)
-                start = (cycle + 0.3) * PERIOD
-                inside = (t >= start) & (t < start + pulse_width * PERIOD)
+                begin = (cycle + start) * PERIOD
+                inside = (t >= begin) & (t < begin + pulse_width * PERIOD)
                 gates[k][inside] = vdd
         _ = weight
     return gates

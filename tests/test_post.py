@@ -198,3 +198,31 @@ def test_tx_without_conduction_leaves_out_the_headroom(tmp_path, capsys):
     assert "drain_min_v" not in values
     assert "pout_dbm" in values
     assert "drain_min_v is not measured" in captured.err
+
+
+def word_record(sequence, pins, pulse_start, cut=None):
+    cycles = len(sequence)
+    t = np.linspace(0, cycles * PERIOD, cycles * 200 + 1)
+    gates = __import__("test_measure").gates_for(sequence, t, start=pulse_start, cut=cut)
+    columns = {"time": t, "clk_i": np.where((t / PERIOD) % 1.0 < 0.5, 1.2, 0.0)}
+    for k in range(10):
+        columns[f"g{k}"] = gates[k]
+    for k in range(6):
+        columns[f"code{k}"] = np.where((pins(t) >> k) & 1, 1.2, 0.0)
+    return columns
+
+
+def test_word_pulses_across_the_clock_edge_are_whole(tmp_path, capsys):
+    sequence = [7] * 20 + [8] * 28
+    columns = word_record(sequence, lambda t: np.where(t < 16 * PERIOD, 7, 8), 0.85)
+    write(tmp_path / "word.dat", columns)
+    assert post.main(["post", "word", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["runts"] == 0
+
+
+def test_word_cut_pulse_across_the_clock_edge_counts(tmp_path, capsys):
+    sequence = [7] * 20 + [8] * 28
+    columns = word_record(sequence, lambda t: np.where(t < 16 * PERIOD, 7, 8), 0.85, cut=(19, 0))
+    write(tmp_path / "word.dat", columns)
+    assert post.main(["post", "word", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["runts"] == 1
