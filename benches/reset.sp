@@ -74,14 +74,15 @@ vmpower drain_src pdrain 0
 
 * rshunt takes the supply bond-wire node past a timestep failure
 .option rshunt=1e12
-.tran 2p 10.1n
+* the cascode sources charge slowly once the switches open, so the off current is read 9 ns after reset
+.tran 2p 14.1n
 
 .control
 save i(vmrun) i(vmpower)
 run
 meas tran stuck_avg avg i(vmrun) from=3.5n to=4n
-meas tran off_avg avg i(vmrun) from=9.1n to=10.1n
-meas tran powerup_avg avg i(vmpower) from=9.1n to=10.1n
+meas tran off_avg avg i(vmrun) from=13.1n to=14.1n
+meas tran powerup_avg avg i(vmpower) from=13.1n to=14.1n
 let stuck = stuck_avg * 1000
 let running = off_avg * 1000
 let powerup = powerup_avg * 1000

@@ -1,5 +1,3 @@
-* gumra_bias: replica unit for vbn, replica stack for vcg
-
 .subckt gumra_bias iref vbn vcg vdd vcasc vss
 
 * reference mirror
@@ -8,16 +6,17 @@ xnref iref iref vss vss sg13_lv_nmos w=4u l=8u ng=1 m=16
 xnout pd iref vss vss sg13_lv_nmos w=4u l=8u ng=1 m=16
 xncg pc iref vss vss sg13_lv_nmos w=4u l=8u ng=1 m=16
 
-* pmos mirror 5:32, 640 uA into the replica
+* pmos mirror 5:16, 320 uA into the replica
 xpref pd pd vdd vdd sg13_lv_pmos w=16u l=2u ng=2 m=5
-xpout rd pd vdd vdd sg13_lv_pmos w=16u l=2u ng=2 m=32
+xpout rd pd vdd vdd sg13_lv_pmos w=16u l=2u ng=2 m=16
 
-* replica unit, a quarter of a unit with its switch held on
-* the cascode is a third of a unit, not a quarter: the lower density offsets
+* replica unit, an eighth of a unit with its switch held on; an eighth keeps the
+* full-scale spread near 2% (1 sigma) and draws 0.4 mW less than a quarter
+* the cascode is a sixth of a unit, not an eighth: the lower density offsets
 * the threshold drop that the array cascode sees at its higher drain voltage
-xrcc rd vcg rc vss sg13_hv_nmos w=40u l=0.45u ng=4 m=1
-xrcs rc rd rs vss sg13_lv_nmos w=24u l=0.18u ng=4 m=1
-xrsw rs vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
+xrcc rd vcg rc vss sg13_hv_nmos w=20u l=0.45u ng=2 m=1
+xrcs rc rd rs vss sg13_lv_nmos w=12u l=0.18u ng=2 m=1
+xrsw rs vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 
 * vbn isolation of about 50 ohm, for an 8 ns time constant, and decoupling
 xrbn rd vbn vss rppd w=10u l=2u
