@@ -1,4 +1,3 @@
-* gumra_array: 63 switched current-source units in cells of 1, 2, 4 and 7 x 8
 * as, ad, ps and pd are left at 0 so that the kit models compute the junctions
 
 .subckt gumra_array drain g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 vbn vcg vss

@@ -1,4 +1,3 @@
-* decoder rtl in icarus, with the kit's buffers as its output stage
 * only one icarus instance can run in one ngspice process, so a deck holds exactly one gumra
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 

@@ -17,10 +17,12 @@ ff_hot    112 ps after      52 ps before
 ========  ================  ================
 
 The two worst cases move in opposite directions with the phase, so about
-50 ps is the most that any phase gives with the present latch path. ff_hot
-counts no runt at either delay. ss_hot still counts one runt at every step and
-tt one at every step that turns a cell off, but there every gate pulse at the
-step is whole. The gate pulse ends about 15 ps (tt) and 120 ps (ss_hot) after
-the clk_i rising edge, so the last old pulse and the first new one are split
-across the cycle window that opens on that edge, and the part inside the
-window is shorter than 80% of a whole pulse.
+50 ps is the most that any phase gives with the present latch path.
+
+The post step then still counted one runt at most steps at tt and ss_hot,
+although every gate pulse at the step was whole. The gate pulses end about
+15 ps (tt) and 120 ps (ss_hot) after the next clk_i rising edge, and the
+cycle windows opened on that edge, so a pulse was split across two windows.
+The windows now open half a period away from the median gate-pulse centre,
+and the same waveforms count no runt at tt, ss_hot and ff_hot for both
+decoder delays.
