@@ -1,5 +1,3 @@
-"""Measurements on ngspice waveforms: carrier, supply power, DNL, steps, conduction and runts."""
-
 import math
 from pathlib import Path
 

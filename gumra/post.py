@@ -1,5 +1,3 @@
-"""Figures from the waveforms that a bench wrote: python3 -m gumra.post BENCH [FOLDER]."""
-
 import math
 import os
 import sys

@@ -51,8 +51,8 @@ at 120 and 450 ps and reports the worse.
 
 ## Status
 
-The verdict of the run above is SIGNOFF FAIL until the pending list is read with it: every
-failed item stands in `signoff/pending`, so CI ends in SIGNOFF OPEN. Nothing is signed off.
+The sign-off run ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending` with its
+worst value, and nothing is signed off.
 
 The whole circuit works at every corner (rising steps 7 of 7), and DNL, ripple, headroom, drain
 peak, total power at tt, word changes and reset meet their limits. Output power and AM-PM miss at
