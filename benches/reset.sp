@@ -72,8 +72,6 @@ vdrain drain_src vss {vcasc}
 vmrun drain_src drain 0
 vmpower drain_src pdrain 0
 
-* rshunt takes the supply bond-wire node past a timestep failure
-.option rshunt=1e12
 * the cascode sources charge slowly once the switches open, so the off current is read 9 ns after reset
 .tran 2p 14.1n
 

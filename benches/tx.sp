@@ -22,8 +22,7 @@ rcode3 code3_src code3 1k
 rcode4 code4_src code4 1k
 rcode5 code5_src code5 1k
 
-* rshunt and the 4 ps step take tt and ff_hot past a timestep failure at a clock edge
-.option rshunt=1e12 reltol=1e-3
+.option reltol=1e-3
 .tran 4p {tstop}
 
 .control

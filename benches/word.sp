@@ -24,8 +24,7 @@ rcode4 code4_src code4 100
 rcode5 code5_src code5 100
 
 * en and pulse at the drivers are kept for the latch timing margins
-* rshunt takes the supply bond-wire node past a timestep failure
-.option rshunt=1e12 reltol=1e-3
+.option reltol=1e-3
 .tran 4p {tstop}
 
 .control

@@ -205,14 +205,13 @@ def cycle_edges_between_pulses(t, gates, edges, vdd):
     if len(rises) == 0 or len(falls) == 0:
         raise MeasureError("no gate pulse")
     period = float(np.median(np.diff(edges)))
-    centres = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if len(later):
-            centres.append(0.5 * (rise + later[0]))
-    if not centres:
+    following = np.searchsorted(falls, rises, side="right")
+    whole = following < len(falls)
+    if not whole.any():
         raise MeasureError("no whole gate pulse")
-    lag = np.array([(c - edges[edges <= c][-1]) for c in centres if np.any(edges <= c)])
+    centres = 0.5 * (rises[whole] + falls[following[whole]])
+    before = np.searchsorted(edges, centres, side="right") - 1
+    lag = centres[before >= 0] - edges[before[before >= 0]]
     if len(lag) == 0:
         raise MeasureError("gate pulses before the first clock edge")
     shift = (float(np.median(lag)) + 0.5 * period) % period

@@ -4,7 +4,7 @@ Pulse lost at the slow corners
 At ss_cold and ss_hot the cells did not conduct at all. The nand3 formed the
 125 ps pulse from the raw clocks with 8 um devices and three inverters then
 buffered it onto the pulse net, so the pulse passed six stages of slow edges.
-At ss_hot each stage took about 50 ps, the pulse net peaked at 0.87 V and the
+In a scratch run at ss_hot (schematic) each stage took about 50 ps, the pulse net peaked at 0.87 V and the
 switch gates at 0.23 V.
 
 Both clocks are now buffered by two inverters first, because a 50% clock keeps

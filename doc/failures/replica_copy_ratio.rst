@@ -13,3 +13,8 @@ The replica cascode was widened to a third of a unit while the rest of the
 replica stays a quarter, so its lower density offsets the threshold shift, and
 the reference mirror was lengthened to l = 8 um. The unit current is now 2.45 to
 2.72 mA (unit bench, schematic), which is still outside 2%.
+
+The replica was later halved to an eighth of a unit (its cascode a sixth) to
+save 0.4 mW of vdd. The unit current at ss_hot stayed at 2.45 mA and the
+full-scale spread rose from 1.3% to 1.6% (dnl bench, 30 samples, tt,
+schematic).
