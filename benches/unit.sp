@@ -36,10 +36,11 @@ set ithreshold = $&ithreshold
 dc vdrain 0.05 $vcasc_level 0.002
 let idrain = -i(vdrain)
 meas dc stack_sat_v find v(drain) when idrain=$ithreshold cross=1
-meas dc switch_drop_v find v(xarray.s0) when idrain=$ithreshold cross=1
+meas dc source_vds_v find v(xarray.s0) when idrain=$ithreshold cross=1
 meas dc cascode_source_v find v(xarray.c0) when idrain=$ithreshold cross=1
-let source_vds_v = cascode_source_v - switch_drop_v
+let switch_drop_v = cascode_source_v - source_vds_v
 let cascode_vds_v = stack_sat_v - cascode_source_v
+echo "switch_drop_v = $&switch_drop_v"
 echo "source_vds_v = $&source_vds_v"
 echo "cascode_vds_v = $&cascode_vds_v"
 

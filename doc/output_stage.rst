@@ -1,0 +1,93 @@
+Output stage after the first build
+==================================
+
+The first whole circuit (schematic) reached 17.4 to 20.7% efficiency against the 28% row. Its
+drain current kept flowing for about 200 ps after the switch gates fell, the drain network held
+10 pF at the drain to keep the second harmonic low, and the drain swing left 0.16 V of headroom
+unused. This page gives the changed output stage. The blocks, pins and the rest of the plan stay
+as they were.
+
+Unit stack
+----------
+
+Each unit stacks an sg13_hv cascode, an sg13_lv switch and an sg13_lv current source, in that
+order from the drain. The switch was below the current source. When it opened, the current-source
+source node rose from about 0.05 V to 0.45 V, and that charge and the charge of the cascode source
+were drawn from the drain while the drain was rising. With the switch in the middle, the
+current-source drain falls to vss when the unit is off, so only the cascode source node charges
+from the drain, and vbn no longer sees the current source's gate charge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size a unit
+     - Gate
+   * - cascode, sg13_hv_nmos
+     - 120 um / 0.45 um, 12 fingers
+     - vcg
+   * - switch, sg13_lv_nmos
+     - 44 um / 0.13 um, 8 fingers
+     - g<k> from the cell's driver
+   * - current source, sg13_lv_nmos
+     - 96 um / 0.18 um, 16 fingers
+     - vbn
+
+The switch sees vdd less the current-source drop (0.11 to 0.20 V), so it is 44 um wide instead of
+32 um to keep the drop at 0.08 V or less at ss_hot. The bias replica is an eighth of a unit in the
+same order, with its switch held on.
+
+Scratch transients of the pulse bench (one weight-8 cell, drain held at vcasc, schematic) gave
+the unit current's I(f0)/Idc as 1.47 before and 1.60 after at tt, ss_hot and ff_hot, with the
+charge flowing while the gate is low falling from 29 to 35% of the total to 17 to 22%. vbn moved
+by 2 to 6 mV at the carrier instead of 16 to 19 mV.
+
+Drain network
+-------------
+
+A series trap from the drain to vss resonates at 2f0: a Q = 10 coil of 1.1 nH, 0.1 nH of lead
+and return in the loop, and a 1.32 pF cap_cmim. At f0 the trap is capacitive (4/3 of its MIM),
+and the choke resonates the array's drain capacitance (about 3.8 pF with the wire) together with
+it, so no MIM is added at the drain. An L-match of a series coil and a shunt cap_cmim takes the
+50 ohm load down to about 18 to 20 ohm at the drain, with a 60 pF DC block. Coils are L in series
+with 2 pi 2.0 GHz L / 10. Peak array current stays near 160 mA (2.5 mA a unit from 100 uA of
+iref).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Value
+   * - choke from vcasc
+     - about 0.9 nH
+   * - trap coil, lead, MIM
+     - 1.1 nH, 0.1 nH, 1.32 pF
+   * - series coil
+     - about 2.0 nH
+   * - shunt cap_cmim at rfout
+     - about 1.7 pF
+   * - DC block
+     - 60 pF
+
+Targets at the drain: load 18 to 20 ohm with a small inductive part at f0, Z(2f0) under 4 ohm and
+Z(3f0) at 15 ohm or less at every cap corner, drain minimum in the conduction window at least
+0.48 V at ss, drain peak under 3.3 V at ff_hot with about 0.1 V left for the overshoot after a
+full-scale word step. An ideal-pulse harmonic sum over this network (Q = 10, MIM at its corners,
+the landed switch-gate energy) bounds the worst-corner efficiency at 32.7% with 8% edges. Match
+and choke loss is 1.45 to 1.55 dB at 18 to 20 ohm, because the choke's parallel resistance at
+Q = 10 (about 130 ohm against 5.5 pF) and the series coil's resistance both take a share.
+
+Supplies
+--------
+
+The vcasc and vdd decoupling capacitors get series rppd resistors near the characteristic
+impedance of the 1 nH bond wire against them, so that a full-scale word step settles within a word
+instead of ringing at 450 MHz for 20 ns.
+
+Pulse path
+----------
+
+The pulse generator and drivers keep their architecture (NAND of the buffered clocks, one inverter
+onto the pulse net, a latch, NAND and inverter per cell). Their sizes are trimmed so that the unit
+drain current conducts for 25 +- 1% of the period at every corner and equally across the weights,
+with less gate energy a cycle where the trim allows.
