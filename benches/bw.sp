@@ -38,12 +38,14 @@ rcode5 code_src code5 1k
 .tran 5p {t5}
 
 .control
-save rfout clk_i freq
+save rfout clk_i freq xdut.drain xdut.g9
 run
 let freq = v(freq)
+let drain = v(xdut.drain)
+let gate = v(xdut.g9)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata bw.dat rfout clk_i freq
+wrdata bw.dat rfout clk_i freq drain gate
 .endc
 .end

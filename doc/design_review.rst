@@ -99,3 +99,91 @@ Row names in the last column are rows of ``signoff/gumra.toml`` or of the locked
      - A configuration of kind analog for the drawn gumra_array with DRC and LVS, and the
        transistor rows run on its extracted netlist.
      - Still to come with the drawn core (``signoff/pending``)
+
+Review after the first build
+----------------------------
+
+The first whole circuit was read as netlists and waveforms, and a fresh reading of the next step
+(closing the corners, drawing and extracting the array) found cases B1 to B6. The 2f0 trap that
+B4 proposes was then read on its own, which found B7 to B10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - B1
+     - After the switch gate falls, the stack's inner nodes charge from the drain for about
+       200 ps, so 27% of the drain charge flows after turn-off and the unit's I(f0)/Idc is 1.47
+       against 1.80 for a 25% rectangle.
+     - Blocks efficiency
+     - The switch is moved between the cascode and the current source, so only the cascode source
+       charges from the drain (``doc/output_stage.rst``). I(f0)/Idc rose to about 1.60.
+     - ``pulse`` bench per corner (row ``unit_f0_ratio``, aiming at 1.7); ``tx`` efficiency
+   * - B2
+     - The drain minimum at code 63 was 0.64 V at ss_cold and tt against the 0.48 V row, so
+       0.16 V of swing went unspent.
+     - Costs efficiency and pout
+     - The load is raised with the new drain network until the slowest corner sits near the
+       headroom row and ff_hot stays under 3.3 V.
+     - ``tx`` at every corner (rows ``headroom``, ``drain_peak``)
+   * - B3
+     - After a 0 to 63 step the supplies ring at about 450 MHz for 20 ns (1 nH bond wires against
+       undamped decoupling), moving the carrier by +-3% for four to five words.
+     - Breaks amplitude accuracy after steps, headroom and the rating
+     - Damped decoupling on vcasc and vdd.
+     - ``step`` bench at every corner (rows ``step_settle``, ``step_headroom``,
+       ``step_drain_peak``)
+   * - B4
+     - With the MIM capacitors at their corners and the landed gate energy, an ideal-pulse
+       harmonic sum bounds the plain network at 28.0% at the worst corner, with pout and the
+       drain peak both on their limits.
+     - The efficiency row cannot be met with the plain network
+     - A series trap at 2f0 from the drain to vss, with the choke resonating the array and the
+       trap's f0 capacitance; the bound rises to 32.7% with 8% edges.
+     - ``match`` bench Z(2f0) and Z(3f0) at the cap corners; ``tx`` efficiency, headroom and drain
+       peak at every corner
+   * - B5
+     - Magic extracts one device per gate finger, about 2,270 devices for the array, so tx would
+       take about ten times longer.
+     - Breaks the CI time aim
+     - Parallel fingers are merged in the extracted netlist.
+     - Timed whole ``signoff run`` with the extracted array
+   * - B6
+     - With Q = 10 coils the choke's parallel resistance and the series coil's resistance take
+       1.1 dB or more at any useful drain capacitance, so the project's 1.2 dB ``match_loss`` row
+       has no margin with the plain network.
+     - The row cannot be met as planned
+     - Carried in the efficiency budget; the row stays and its loss is shown by the ``match``
+       bench at every corner.
+     - ``match`` bench (row ``match_loss``)
+   * - B7
+     - The trap is inductive above 2f0 and resonates with the array near 5 GHz, so a 0 to 63 step
+       overshoots the settled drain peak by about 0.1 V for three cycles.
+     - Breaks the 3.3 V rating after steps
+     - The settled ff_hot peak is held near 3.2 V.
+     - ``step`` bench (row ``step_drain_peak``)
+   * - B8
+     - Each 0.1 nH of lead and return in the trap loop lowers its resonance by about 4%, and Z(2f0)
+       at MIM wcs doubles.
+     - Breaks headroom
+     - 0.1 nH of lead and return is part of ``gumra_match``, and the trap coil is sized for the
+       whole loop.
+     - ``match`` bench Z(2f0) at the cap corners; ``tx`` headroom
+   * - B9
+     - Z(3f0) stays near 13 ohm only while the array keeps its capacitance; a smaller array moves
+       the trap's anti-resonance toward 3f0.
+     - Breaks the rating and headroom after a stack rework
+     - Trap and choke are set on the reworked array with Z(3f0) held at 15 ohm or less.
+     - ``match`` bench at every corner (row ``match_z3``)
+   * - B10
+     - Away from 2.0 GHz the anti-resonance nears 2f or 3f, and the drain crosses its limits at
+       1.8 and 2.2 GHz while power stays within 0.55 dB.
+     - Breaks the limits off the centre frequency
+     - ``bw`` prints the drain minimum and peak at each frequency, and the carrier range where
+       both hold is stated with the results.
+     - ``bw`` bench

@@ -165,6 +165,20 @@ def conduction(t, i, edges, cycles):
     return float(100.0 * np.mean(samples > 0.5 * (peak + floor)))
 
 
+def fundamental_ratio(t, i, edges, cycles):
+    """I(f0) over Idc of a current over the last whole clock cycles; 1.80 for a 25% rectangle."""
+    if len(edges) < cycles + 1:
+        raise MeasureError("fewer whole cycles than the window needs")
+    start, stop = edges[-cycles - 1], edges[-1]
+    grid, samples = resample(t, i, start, stop, cycles, CONDUCTION_SAMPLES)
+    mean = float(np.mean(samples))
+    if mean <= 0:
+        raise MeasureError("no mean current")
+    # dense grid, because a pulse's high harmonics alias onto f0 at the carrier's 128 points a cycle
+    basis = np.exp(-2j * math.pi * cycles * (grid - start) / (stop - start))
+    return float(abs(2.0 * np.mean(samples * basis)) / mean)
+
+
 def spread_percent(values):
     values = np.asarray(values, dtype=float)
     return float(100.0 * (values.max() - values.min()) / values.mean())
@@ -260,3 +274,18 @@ def count_runts(cycle_values, old, new):
         elif value != old or seen_new:
             runts += 1
     return runts
+
+
+def settling_error_lsb(amplitude, final, full_scale, codes=63):
+    """Distance of a carrier amplitude from its settled value, in LSB of the full-scale amplitude."""
+    if full_scale <= 0:
+        raise MeasureError("full scale is not positive")
+    return abs(amplitude - final) / (full_scale / codes)
+
+
+def pulse_starts(t, gate, level):
+    """Rising edges of a switch gate: one per carrier cycle that the cell conducts."""
+    starts = rising_edges(t, gate, level)
+    if len(starts) == 0:
+        raise MeasureError("the gate never pulses")
+    return starts

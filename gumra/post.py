@@ -11,6 +11,7 @@ WINDOW_CYCLES = 8
 RIPPLE_HZ = 50e6
 RIPPLE_PERIODS = 2
 WORD_CYCLES = 8
+SETTLE_CYCLES = 4
 PIN_SETTLE = 200e-12
 CENTRE_HZ = 2.0e9
 
@@ -112,9 +113,10 @@ def ripple(folder):
 
 
 def bw(folder):
-    table = m.load_table(folder / "bw.dat", ["time", "rfout", "clk_i", "freq"])
+    table = m.load_table(folder / "bw.dat", ["time", "rfout", "clk_i", "freq", "drain", "gate"])
     t = table["time"]
     m.check_time(t)
+    vdd = float(np.max(table["clk_i"]))
     edges = clock_edges(table)
     # the marker holds the frequency in GHz on a 100 MHz grid
     steps = m.segments(t, 100 * np.rint(table["freq"] * 10).astype(int))
@@ -129,6 +131,12 @@ def bw(folder):
         frequencies.append(1e6 * mhz)
         powers.append(m.power_dbm(abs(rf)))
         emit(f"pout_{mhz}mhz_dbm", powers[-1])
+        inside = (t >= window[0]) & (t <= window[1])
+        conducting = inside & (table["gate"] > 0.5 * vdd)
+        if not conducting.any():
+            raise m.MeasureError(f"switch gate never high at {mhz} MHz")
+        emit(f"drain_min_{mhz}mhz_v", float(table["drain"][conducting].min()))
+        emit(f"drain_peak_{mhz}mhz_v", float(table["drain"][inside].max()))
     emit("bw1db_mhz", m.one_dB_bandwidth(frequencies, powers, CENTRE_HZ) / 1e6)
 
 
@@ -143,10 +151,13 @@ def pulse(folder):
     table = m.load_table(folder / "pulse.dat", ["time", "clk_i", *[f"i{w}" for w in weights]])
     m.check_time(table["time"])
     edges = clock_edges(table)
-    shares = []
+    shares, ratios = [], []
     for weight in weights:
         shares.append(m.conduction(table["time"], table[f"i{weight}"], edges, WINDOW_CYCLES))
         emit(f"conduction_w{weight}_pct", shares[-1])
+        ratios.append(m.fundamental_ratio(table["time"], table[f"i{weight}"], edges, WINDOW_CYCLES))
+        emit(f"f0_ratio_w{weight}", ratios[-1])
+    emit("f0_ratio_min", min(ratios))
     emit("conduction_min_pct", min(shares))
     emit("conduction_max_pct", max(shares))
     emit("conduction_spread_pct", m.spread_percent(shares))
@@ -180,7 +191,45 @@ def word(folder):
     emit("runts", runts)
 
 
-BENCHES = {"tx": tx, "ripple": ripple, "bw": bw, "dnl": dnl, "pulse": pulse, "word": word}
+def step(folder):
+    table = m.load_table(folder / "step.dat", ["time", "rfout", "clk_i", "drain", "gate", *CODE_PINS])
+    t = table["time"]
+    m.check_time(t)
+    vdd = float(np.max(table["clk_i"]))
+    edges = clock_edges(table)
+    runs = m.segments(t, m.decode_code(table, 0.5 * vdd), PIN_SETTLE)
+    if tuple(code for code, _, _ in runs) != (0, 63, 0):
+        raise m.MeasureError(f"code pins held {tuple(code for code, _, _ in runs)}, not 0, 63, 0")
+    starts = m.pulse_starts(t, table["gate"], 0.5 * vdd)
+    period = float(np.median(np.diff(edges)))
+
+    # windows start on the gate pulses of cell 9, which lag clk_i by up to a period at the slow corners
+    def amplitude(start):
+        stop = start + SETTLE_CYCLES * period
+        if start < t[0] or stop > t[-1]:
+            raise m.MeasureError("record ends inside a settling window")
+        return abs(m.phasor(t, table["rfout"], start, stop, SETTLE_CYCLES))
+
+    up, last = starts[0], starts[-1]
+    first_high = amplitude(up + (WORD_CYCLES - SETTLE_CYCLES) * period)
+    settled_high = amplitude(last - (SETTLE_CYCLES - 1) * period)
+    first_low = amplitude(last + (WORD_CYCLES - SETTLE_CYCLES + 1) * period)
+    settled_low = amplitude(t[-1] - (SETTLE_CYCLES + 0.5) * period)
+    error_up = m.settling_error_lsb(first_high, settled_high, settled_high)
+    error_down = m.settling_error_lsb(first_low, settled_low, settled_high)
+    emit("settle_up_lsb", error_up)
+    emit("settle_down_lsb", error_down)
+    emit("settle_lsb", max(error_up, error_down))
+
+    # drain over the two words after each step
+    after_up = (t >= up) & (t <= up + 2 * WORD_CYCLES * period)
+    after_down = (t >= last) & (t <= last + 2 * WORD_CYCLES * period)
+    conducting = after_up & (table["gate"] > 0.5 * vdd)
+    emit("step_drain_min_v", float(table["drain"][conducting].min()))
+    emit("step_drain_peak_v", float(table["drain"][after_up | after_down].max()))
+
+
+BENCHES = {"tx": tx, "ripple": ripple, "bw": bw, "dnl": dnl, "pulse": pulse, "word": word, "step": step}
 
 
 def main(argv):

@@ -184,6 +184,31 @@ def test_conduction_needs_a_pulse():
         m.conduction(t, np.zeros_like(t), edges, 8)
 
 
+def test_fundamental_ratio_of_a_quarter_pulse():
+    t = np.linspace(0, 10 * PERIOD, 200001)
+    edges = m.rising_edges(t, square(t), 0.6)
+    ratio = 2 * math.sin(math.pi / 4) / (math.pi / 4)
+    assert m.fundamental_ratio(t, square(t, 0.3 * PERIOD, 0.25, 0.16), edges, 8) == pytest.approx(ratio, rel=2e-3)
+    assert m.fundamental_ratio(t, square(t, 0.0, 0.5, 0.16), edges, 8) == pytest.approx(4 / math.pi, rel=2e-3)
+
+
+def test_fundamental_ratio_ignores_the_sign_of_the_phase():
+    t = np.linspace(0, 10 * PERIOD, 200001)
+    edges = m.rising_edges(t, square(t), 0.6)
+    early = m.fundamental_ratio(t, square(t, 0.1 * PERIOD, 0.25), edges, 8)
+    late = m.fundamental_ratio(t, square(t, 0.6 * PERIOD, 0.25), edges, 8)
+    assert early == pytest.approx(late, rel=2e-3)
+
+
+def test_fundamental_ratio_needs_current():
+    t = np.linspace(0, 10 * PERIOD, 2001)
+    edges = m.rising_edges(t, square(t), 0.6)
+    with pytest.raises(m.MeasureError):
+        m.fundamental_ratio(t, np.zeros_like(t), edges, 8)
+    with pytest.raises(m.MeasureError):
+        m.fundamental_ratio(t, square(t, 0.0, 0.25), edges[:4], 8)
+
+
 def test_spread_both_orders():
     assert m.spread_percent([25.0, 24.5]) == pytest.approx(100 * 0.5 / 24.75)
     assert m.spread_percent([24.5, 25.0]) == pytest.approx(100 * 0.5 / 24.75)

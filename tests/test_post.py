@@ -144,6 +144,10 @@ def test_pulse_conduction_per_weight(tmp_path, capsys):
     assert values["conduction_min_pct"] == pytest.approx(24.0, abs=0.1)
     assert values["conduction_max_pct"] == pytest.approx(26.0, abs=0.1)
     assert values["conduction_spread_pct"] == pytest.approx(100 * 2 / 25.0, rel=0.02)
+    ratio = lambda duty: 2 * math.sin(math.pi * duty) / (math.pi * duty)
+    assert values["f0_ratio_w1"] == pytest.approx(ratio(0.24), rel=2e-3)
+    assert values["f0_ratio_w8"] == pytest.approx(ratio(0.26), rel=2e-3)
+    assert values["f0_ratio_min"] == pytest.approx(ratio(0.26), rel=2e-3)
 
 
 def test_bandwidth_from_one_stepped_record(tmp_path, capsys):
@@ -162,6 +166,11 @@ def test_bandwidth_from_one_stepped_record(tmp_path, capsys):
         phase_start += 12
     columns = {"time": np.concatenate(times), "rfout": np.concatenate(rf),
                "clk_i": np.concatenate(clock), "freq": np.concatenate(marker)}
+    # the drain swing grows with the carrier amplitude; the gate conducts in the first quarter cycle
+    phase = np.concatenate([np.arange(12 * 200) / 200.0 for _ in steps])
+    level = np.concatenate([np.full(12 * 200, amplitude) for _, amplitude in steps])
+    columns["drain"] = 1.8 - level * np.cos(2 * math.pi * phase)
+    columns["gate"] = np.where(phase % 1.0 < 0.25, 1.2, 0.0)
     write(tmp_path / "bw.dat", columns)
     assert post.main(["post", "bw", str(tmp_path)]) == 0
     values = figures(capsys.readouterr().out)
@@ -170,6 +179,9 @@ def test_bandwidth_from_one_stepped_record(tmp_path, capsys):
     drop = 20 * math.log10(1.6 / 1.5)
     expected = 2 * (100 + 100 * (1 - drop) / (20 * math.log10(1.5)))
     assert values["bw1db_mhz"] == pytest.approx(expected, rel=0.02)
+    assert values["drain_min_2000mhz_v"] == pytest.approx(1.8 - 1.6, abs=0.01)
+    assert values["drain_peak_2000mhz_v"] == pytest.approx(1.8 + 1.6, abs=0.01)
+    assert values["drain_min_1800mhz_v"] == pytest.approx(1.8 - 1.0, abs=0.01)
 
 
 def test_bandwidth_needs_the_marker(tmp_path):
@@ -226,3 +238,56 @@ def test_word_cut_pulse_across_the_clock_edge_counts(tmp_path, capsys):
     write(tmp_path / "word.dat", columns)
     assert post.main(["post", "word", str(tmp_path)]) == 0
     assert figures(capsys.readouterr().out)["runts"] == 1
+
+
+def step_record(ring_up, ring_down, drain_dip=0.0):
+    """Code 0 for 16 cycles, 63 for 32, then 0 for 28; the gate of cell 9 pulses 0.3 of a cycle after
+    clk_i, the carrier follows the gate, and ring_up (ring_down) of extra amplitude stays over the
+    first word after each step."""
+    t = np.arange(76 * 100 + 1) * PERIOD / 100
+    cycle = t / PERIOD
+    code = np.where((cycle >= 16.1) & (cycle < 48.1), 63, 0)
+    high = (cycle >= 17.3) & (cycle < 49.3)
+    gate = np.where(high & ((cycle - 0.3) % 1.0 < 0.25), 1.2, 0.0)
+    amplitude = np.where(high, 1.5, 0.0)
+    amplitude = amplitude + np.where((cycle >= 17.3) & (cycle < 25.3), ring_up, 0.0)
+    amplitude = amplitude + np.where((cycle >= 49.3) & (cycle < 57.3), ring_down, 0.0)
+    columns = {"time": t, "rfout": amplitude * np.sin(2 * math.pi * cycle),
+               "clk_i": np.where(cycle % 1.0 < 0.5, 1.2, 0.0)}
+    columns["drain"] = 1.8 - np.where(high, 1.0, 0.0) * np.cos(2 * math.pi * (cycle - 0.425))
+    columns["drain"] = columns["drain"] - np.where((cycle >= 18) & (cycle < 19), drain_dip, 0.0)
+    columns["gate"] = gate
+    for k in range(6):
+        columns[f"code{k}"] = np.where((code >> k) & 1, 1.2, 0.0)
+    return columns
+
+
+def test_step_settling_up_and_down(tmp_path, capsys):
+    lsb = 1.5 / 63
+    write(tmp_path / "step.dat", step_record(0.8 * lsb, -0.3 * lsb, drain_dip=0.2))
+    assert post.main(["post", "step", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["settle_up_lsb"] == pytest.approx(0.8, abs=0.02)
+    assert values["settle_down_lsb"] == pytest.approx(0.3, abs=0.02)
+    assert values["settle_lsb"] == pytest.approx(0.8, abs=0.02)
+    assert values["step_drain_min_v"] == pytest.approx(0.8 - 0.2, abs=0.02)
+    assert values["step_drain_peak_v"] == pytest.approx(2.8, abs=0.01)
+
+
+def test_step_settling_worst_either_way(tmp_path, capsys):
+    lsb = 1.5 / 63
+    write(tmp_path / "step.dat", step_record(0.1 * lsb, 0.6 * lsb))
+    assert post.main(["post", "step", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["settle_up_lsb"] == pytest.approx(0.1, abs=0.02)
+    assert values["settle_lsb"] == pytest.approx(0.6, abs=0.02)
+
+
+def test_step_needs_the_full_scale_sequence(tmp_path):
+    columns = step_record(0.0, 0.0)
+    for k in range(6):
+        columns[f"code{k}"] = np.zeros_like(columns["time"])
+    write(tmp_path / "step.dat", columns)
+    assert post.main(["post", "step", str(tmp_path)]) == 1
+    write(tmp_path / "step.dat", {name: value for name, value in step_record(0.0, 0.0).items() if name != "gate"})
+    assert post.main(["post", "step", str(tmp_path)]) == 1
