@@ -187,3 +187,86 @@ B4 proposes was then read on its own, which found B7 to B10.
      - ``bw`` prints the drain minimum and peak at each frequency, and the carrier range where
        both hold is stated with the results.
      - ``bw`` bench
+
+Review of the changed output stage
+----------------------------------
+
+The changed plan (switch between cascode and current source, 2f0 trap, damped supplies, trimmed
+pulse path) was read by one fresh reader who had only the specification and ``doc/output_stage.rst``.
+It worked the cases in about 350 short ngspice runs of its own decks at ss_hot, ss_cold, ff_hot and
+ff_cold, with ideal vbn and vcg and either ideal or kit-device gate drivers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - A damping resistor in series with the vcasc decoupling carries the choke's RF current and
+       takes 28 to 32% of the drain power, so pout falls to 11.6 dBm and efficiency to 20.8% at
+       ss_hot.
+     - Breaks pout and efficiency
+     - The 101 pF bypass at the choke's cold end stays undamped, and a separate 300 pF and 2 ohm
+       snubber sits beside it in ``gumra_match``.
+     - ``match`` bench loss (row ``match_loss``); ``step`` and ``tx`` at every corner
+   * - R2
+     - The same series resistor on vdd lets the driver supply dip to 1.024 V at ss_hot, so the
+       switch-gate peak falls by 66 mV and pout to 11.7 dBm.
+     - Breaks pout and efficiency
+     - No resistor is placed in series with any vdd decoupling. The vdd decoupling stays
+       undamped, because the ``step`` bench settles within its row with the vcasc snubber alone.
+     - ``step`` bench at every corner (row ``step_settle``); ``tx`` pout
+   * - R3
+     - Efficiency at ff_hot stays under 28% even with ideal supplies once real drivers are counted
+       (26.5% at best with kit inverters trimmed to 25% conduction), so the 32.7% bound leaves no
+       room there.
+     - Blocks efficiency
+     - Less gate energy in the pulse generator and drivers, and the drain swing spent up to the
+       peak limit at ff_hot. Recorded attempts are in ``doc/failures/efficiency_attempts.rst``.
+     - ``tx`` efficiency at ff_hot (row ``efficiency``)
+   * - R4
+     - After a 0 to 63 step the first cycle peaks at 3.38 V at ff_hot and 3.43 V at ff_cold.
+     - Breaks the 3.3 V rating after steps
+     - 1 pF of cap_cmim at the drain and the settled ff_hot peak held lower.
+     - ``step`` bench at every corner (row ``step_drain_peak``); ff_cold in the crossed-corner run
+   * - R5
+     - Z(3f0) is 16.4 to 18.5 ohm over the cap corners, because the trap is inductive at 3f0.
+     - Breaks headroom and the rating
+     - The 1 pF at the drain and a 1.4 nH trap loop bring Z(3f0) to 8 to 10 ohm.
+     - ``match`` bench at every corner (row ``match_z3``)
+   * - R6
+     - With the switch in the middle the pulsed unit current peaks at 2.96 to 3.08 mA at ff
+       against the replica's 2.5 mA, so the array peaks at 187 to 194 mA.
+     - Raises the drain peak
+     - Kept: the peak comes from charge sharing at turn-on and is budgeted in the drain peak.
+     - ``tx`` and ``step`` drain peak at ff_hot
+   * - R7
+     - The 0.48 V headroom row sits on the stack's knee, where the unit current is already 92 to
+       96% of its value at vcasc.
+     - Costs pout margin
+     - The row stays as it is; the knee shows in AM-AM and AM-PM at code 63.
+     - ``tx`` headroom and AM-PM at every corner
+   * - R8
+     - With both clocks stopped high and rst_n high, every latched cell conducts DC (157 mA at
+       code 63, ff_hot).
+     - Overstresses the drain wiring
+     - rst_n already gates the pulse (case 11). The datasheet requires rst_n low before the
+       clocks stop; no clock-loss detector is built.
+     - ``reset`` bench (row ``reset_off``)
+   * - R9
+     - An eighth-of-a-unit replica fed with 100 uA gives 0.8 mA a unit, and an eighth of a
+       12-finger cascode cannot be drawn.
+     - Plan text only
+     - The replica is fed 320 uA by a 5:16 pmos mirror from iref, and its cascode is 20 um in two
+       fingers, as ``gumra_bias`` already had; the plan now says so.
+     - ``dnl`` bench full-scale current (row ``fullscale_spread``)
+   * - R10
+     - Z(2f0) stays under 4 ohm only for a trap lead of 0.06 to 0.13 nH.
+     - Costs headroom
+     - The 0.1 nH lead stays in ``gumra_match``; the match is outside the drawn core, so its lead
+       must be re-centred on the drawn loop when the match is laid out.
+     - ``match`` bench Z(2f0) at every corner; listed in ``signoff/pending`` under ``match_layout``

@@ -54,19 +54,4 @@ xsw9 c9 g9 s9 vss sg13_lv_nmos w=44u l=0.13u ng=8 m=8
 xcs9 s9 vbn vss vss sg13_lv_nmos w=96u l=0.18u ng=16 m=8
 xcc9 drain vcg c9 vss sg13_hv_nmos w=120u l=0.45u ng=12 m=8
 
-* wire loads
-xwdrain drain vss cparasitic c=250f
-xwvbn vbn vss cparasitic c=150f
-xwvcg vcg vss cparasitic c=150f
-xwg0 g0 vss cparasitic c=15f
-xwg1 g1 vss cparasitic c=20f
-xwg2 g2 vss cparasitic c=30f
-xwg3 g3 vss cparasitic c=50f
-xwg4 g4 vss cparasitic c=50f
-xwg5 g5 vss cparasitic c=50f
-xwg6 g6 vss cparasitic c=50f
-xwg7 g7 vss cparasitic c=50f
-xwg8 g8 vss cparasitic c=50f
-xwg9 g9 vss cparasitic c=50f
-
 .ends gumra_array

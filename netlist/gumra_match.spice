@@ -1,23 +1,30 @@
 * coils are l with series r for a q of 10 at 2.0 ghz, r = 1.25664e9 * l
 
-.subckt gumra_match drain rfout vcasc vss lchoke=0.74n lseries=2.0n
+.subckt gumra_match drain rfout vcasc vss lchoke=0.96n lseries=2.4n ltrap=1.3n
 
-* extra drain cap, 5.7 pF on top of the array's 4.3 pF, so that z(2f0) is near 6 ohm
-xcdrain drain vss cap_cmim w=61.5u l=61.5u
+* 2f0 trap, 1.4 nH in the loop with its lead and return
+ltrap drain trap_r {ltrap}
+rtrap trap_r trap_l {1.25664e9*ltrap}
+llead trap_l trap_c 0.1n
+xctrap trap_c vss cap_cmim w=27.45u l=27.45u
 
-* choke, resonates the 10 pF drain node at f0
+* choke, resonates the array with its drawn wiring and the trap's f0 capacitance
 lchoke drain choke_r {lchoke}
 rchoke choke_r vcasc {1.25664e9*lchoke}
 
 * vcasc decoupling, 0.8 ohm at f0 because the choke current returns through it
 xcdec vcasc vss cap_cmim w=50u l=50u m=27
+* damper, 300 pF through 2 ohm, near the bond wire's impedance against the decoupling,
+* so that a word step does not ring the supply for 20 ns
+xcdamp vcasc damp cap_cmim w=50u l=50u m=80
+xrdamp damp vss vss rppd w=10u l=0.8u m=10
 
 * dc block, 60 pF
 xcblock drain block cap_cmim w=50u l=50u m=16
 
-* l-match, 50 ohm to about 17 ohm so that the drain sees 14.5 ohm with the choke loss
+* l-match to about 16 ohm at the drain
 lseries block series_r {lseries}
 rseries series_r rfout {1.25664e9*lseries}
-xcshunt rfout vss cap_cmim w=38.6u l=38.6u
+xcshunt rfout vss cap_cmim w=35.1u l=35.1u
 
 .ends gumra_match
