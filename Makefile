@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl layout test tx clean
+.PHONY: all deps rtl layout test tx crossed clean
 
 all: rtl
 
@@ -36,8 +36,12 @@ test: deps rtl layout
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-tx: deps rtl
+tx: deps rtl layout
 	signoff sim signoff/gumra.toml tx --corner tt
+
+# each block's shortest bench at the crossed corners, outside CI
+crossed: deps rtl layout
+	signoff run corners/crossed.toml
 
 clean:
 	rm -rf $(BUILD)

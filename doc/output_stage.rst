@@ -35,7 +35,9 @@ from the drain, and vbn no longer sees the current source's gate charge.
 
 The switch sees vdd less the current-source drop (0.11 to 0.20 V), so it is 44 um wide instead of
 32 um to keep the drop at 0.08 V or less at ss_hot. The bias replica is an eighth of a unit in the
-same order, with its switch held on.
+same order, with its switch held on. A 5:16 pmos mirror feeds it 320 uA from the 100 uA iref, and
+its cascode is 20 um in two fingers (a sixth of a unit), because the lower current density offsets
+the threshold drop that the array cascode sees at its higher drain voltage.
 
 Scratch transients of the pulse bench (one weight-8 cell, drain held at vcasc, schematic) gave
 the unit current's I(f0)/Idc as 1.47 before and 1.60 after at tt, ss_hot and ff_hot, with the
@@ -45,10 +47,10 @@ by 2 to 6 mV at the carrier instead of 16 to 19 mV.
 Drain network
 -------------
 
-A series trap from the drain to vss resonates at 2f0: a Q = 10 coil of 1.1 nH, 0.1 nH of lead
-and return in the loop, and a 1.32 pF cap_cmim. At f0 the trap is capacitive (4/3 of its MIM),
-and the choke resonates the array's drain capacitance (about 3.8 pF with the wire) together with
-it, so no MIM is added at the drain. An L-match of a series coil and a shunt cap_cmim takes the
+A series trap from the drain to vss resonates at 2f0: a Q = 10 coil of 1.3 nH, 0.1 nH of lead
+and return in the loop, and a 1.13 pF cap_cmim. At f0 the trap is capacitive (4/3 of its MIM),
+and the choke resonates the array's drain capacitance (about 5.6 pF with the drawn wiring)
+together with it, so no MIM is added at the drain. An L-match of a series coil and a shunt cap_cmim takes the
 50 ohm load down to about 18 to 20 ohm at the drain, with a 60 pF DC block. Coils are L in series
 with 2 pi 2.0 GHz L / 10. Peak array current stays near 160 mA (2.5 mA a unit from 100 uA of
 iref).
@@ -59,13 +61,13 @@ iref).
    * - Element
      - Value
    * - choke from vcasc
-     - about 0.9 nH
+     - about 1.0 nH
    * - trap coil, lead, MIM
-     - 1.1 nH, 0.1 nH, 1.32 pF
+     - 1.3 nH, 0.1 nH, 1.13 pF
    * - series coil
-     - about 2.0 nH
+     - about 2.4 nH
    * - shunt cap_cmim at rfout
-     - about 1.7 pF
+     - about 1.85 pF
    * - DC block
      - 60 pF
 
@@ -80,9 +82,11 @@ Q = 10 (about 130 ohm against 5.5 pF) and the series coil's resistance both take
 Supplies
 --------
 
-The vcasc and vdd decoupling capacitors get series rppd resistors near the characteristic
-impedance of the 1 nH bond wire against them, so that a full-scale word step settles within a word
-instead of ringing at 450 MHz for 20 ns.
+The 101 pF vcasc decoupling at the choke's cold end stays undamped, because the choke's RF
+current returns through it. Beside it, a 300 pF cap_cmim in series with 2 ohm of rppd damps the
+1 nH bond wire, so that a full-scale word step settles within a word instead of ringing at
+450 MHz for 20 ns. No resistor is placed in series with the vdd decoupling, which must hold the
+drivers' supply through every gate edge.
 
 Pulse path
 ----------

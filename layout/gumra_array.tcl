@@ -3,11 +3,10 @@ set cc {sg13_hv_nmos 120 0.45 12}
 set sw {sg13_lv_nmos 44 0.13 8}
 set cs {sg13_lv_nmos 96 0.18 16}
 
-# slice width and track pitch (um)
+# slice width, device centre and track width (um)
 set W 12.6
-set track 0.5
-set tpitch 0.8
-set tx0 1.4
+set xc 6.55
+set track 0.2
 
 # common-centroid map, columns 0 to 3 by rows; columns 4 to 7
 # mirror it through the centre, cell 0 onto the dummy
@@ -63,40 +62,64 @@ device cc $cc 1
 device sw $sw 1
 device cs $cs 0
 
+# cascode fingers are contacted only where their own strap is, drain near the top and source
+# near the bottom, so that drain and source metal1 never run side by side. The silicide, taken
+# at the kit's 7 ohm/sq for salicided poly, carries the rest of each finger's current, with at
+# most 15 mV at the far end and about 6 mV on average at the unit current. The switch and the
+# current source keep full contacts, since their resistance sets the switch drop and the unit
+# current.
+set span(cc) {3.7 3.7}
+proc trim {d} {
+    lassign $::span($d) lower upper
+    load gumra_$d
+    for {set k 0} {$k <= $::nf($d)} {incr k} {
+        set x [expr {($k - $::nf($d) / 2.0) * $::pitch($d)}]
+        if {$k % 2} {
+            box values [um [expr {$x - 0.2}]] [um [expr {$::lo($d) + $lower}]] [um [expr {$x + 0.2}]] [um [expr {$::hi($d) + 0.15}]]
+        } else {
+            box values [um [expr {$x - 0.2}]] [um [expr {$::lo($d) - 0.15}]] [um [expr {$x + 0.2}]] [um [expr {$::hi($d) - $upper}]]
+        }
+        erase m1
+    }
+}
+trim cc
+
 # slice rows, bottom up
-set xc [expr {$W / 2 + 0.25}]
 set yc(cs) [expr {0.8 - $gate(cs)}]
 set yc(sw) [expr {$yc(cs) + $phi(cs) + 0.3 - $plo(sw)}]
 set yc(cc) [expr {$yc(sw) + $phi(sw) + 1.0 - $plo(cc)}]
 foreach d {cc sw cs} {
     set gate($d) [expr {$yc($d) + $gate($d)}]
     set mid($d) [expr {$yc($d) + ($lo($d) + $hi($d)) / 2}]
+    if {![info exists span($d)]} {set span($d) [list [expr {$mid($d) - $yc($d) - $lo($d) - 0.15}] [expr {$hi($d) + $yc($d) - $mid($d) - 0.15}]]}
 }
-proc lower {d} {list [expr {$::yc($d) + $::lo($d) + 0.1}] [expr {$::mid($d) - 0.15}]}
-proc upper {d} {list [expr {$::mid($d) + 0.15}] [expr {$::yc($d) + $::hi($d) - 0.1}]}
+# finger spans strapped to the lower and the upper net, halves unless trimmed
+proc lower {d} {list [expr {$::yc($d) + $::lo($d) + 0.1}] [expr {$::yc($d) + $::lo($d) + [lindex $::span($d) 0] - 0.1}]}
+proc upper {d} {list [expr {$::yc($d) + $::hi($d) - [lindex $::span($d) 1] + 0.1}] [expr {$::yc($d) + $::hi($d) - 0.1}]}
 # strap rows
-set strap(vss) [lower cs]
-set strap(s) [list [lindex [upper cs] 0] [lindex [lower sw] 1]]
-set strap(c) [upper sw]
-set strap(c2) [lower cc]
-set strap(drain) [upper cc]
 set strap(vbn) [list [expr {$gate(cs) - 0.65}] [expr {$gate(cs) + 0.15}]]
-set strap(g) [list [expr {$gate(sw) - 0.15}] [expr {[lindex [lower cc] 0] - 0.3}]]
-set strap(vcg) [list [expr {$gate(cc) - 0.15}] [expr {$gate(cc) + 0.5}]]
+set strap(vss) [lower cs]
+set strap(s) [list [expr {[lindex [upper cs] 1] - 0.7}] [expr {[lindex [lower sw] 0] + 1.3}]]
+set strap(c) [upper sw]
+set strap(g) [list [expr {$gate(sw) - 0.145}] [expr {$gate(sw) + 0.145}]]
+set strap(c2) [list [lindex [lower cc] 0] [expr {[lindex [lower cc] 0] + 1.8}]]
+set strap(drain) [list [lindex [upper cc] 0] [expr {[lindex [upper cc] 0] + 1.5}]]
+set strap(vcg) [list [expr {$gate(cc) - 0.2}] [expr {$gate(cc) + 0.2}]]
 set H [expr {ceil(($gate(cc) + 0.65) * 20) / 20.0}]
-# topmetal1 rows, wide of the topvia1 rows beneath
-set tm1(vss) [list [expr {[lindex $strap(vss) 0] - 0.2}] [expr {[lindex $strap(vss) 1] + 1.6}]]
-set tm1(drain) [list [expr {[lindex $strap(drain) 0] - 2.0}] [expr {[lindex $strap(drain) 1] + 0.45}]]
 puts "slice $W by $H um"
 
-# stripe vias only under their own strap, which keeps drain and source metal apart
-proc stripes {d parity y1 y2 {via2 1}} {
-    for {set k $parity} {$k <= $::nf($d)} {incr k [expr {$via2 ? 2 : 1}]} {
+# stripes of metal1, via1 and metal2 along the span, with via2 where the strap crosses
+proc stripes {d parity span {strap {}}} {
+    lassign $span y1 y2
+    for {set k $parity} {$k <= $::nf($d)} {incr k [expr {$strap ne "" ? 2 : 1}]} {
         set x [expr {$::xc + ($k - $::nf($d) / 2.0) * $::pitch($d)}]
         rect m1 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
         rect m2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
         rect via1 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
-        if {$via2} {rect via2 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]}
+        if {$strap ne ""} {
+            lassign $strap v1 v2
+            rect via2 [expr {$x - 0.1}] [expr {max($v1, $y1) + 0.05}] [expr {$x + 0.1}] [expr {min($v2, $y2) - 0.05}]
+        }
     }
 }
 proc gates {d} {
@@ -111,161 +134,229 @@ proc devices {} {
         getcell gumra_$d child 0 0 parent [um $::xc] [um $::yc($d)]
     }
 }
-# substrate tie and vss stack in the left band
+# substrate tie on the vss edge, shared with the mirrored neighbour
 proc tie {} {
-    rect psd 0.15 0 0.55 $::H
-    rect psc 0.27 0.1 0.43 [expr {$::H - 0.1}]
-    rect m1 0.22 0 0.48 $::H
+    rect psd 0 0 0.4 $::H
+    rect psc 0.12 0.1 0.28 [expr {$::H - 0.1}]
+    rect m1 0 0 0.33 $::H
     lassign $::strap(vss) y1 y2
-    rect m2 0.25 [expr {$y1 - 0.05}] 0.45 [expr {$y2 + 0.05}]
-    rect via1 0.25 $y1 0.45 $y2
-    rect via2 0.25 $y1 0.45 $y2
-    rect m3 0.1 $y1 1.1 $y2
-    rect via3 0.2 [expr {$y1 + 0.05}] 1.0 [expr {$y2 - 0.05}]
-    rect via4 0.2 [expr {$y1 + 0.05}] 1.0 [expr {$y2 - 0.05}]
+    rect m2 0 $y1 0.33 $y2
+    rect via1 0.11 [expr {$y1 + 0.05}] 0.31 [expr {$y2 - 0.05}]
+    rect via2 0.11 [expr {$y1 + 0.05}] 0.31 [expr {$y2 - 0.05}]
 }
 
-# unit slice
+# unit slice, vss on the left edge and drain on the right
 load gumra_unit
 devices
 tie
-foreach name {s c c2} {
-    lassign $strap($name) y1 y2
-    rect m3 0.3 $y1 [expr {$W - 0.3}] $y2
-}
-rect m3 0.3 [lindex $strap(g) 0] [expr {$W - 2.1}] [lindex $strap(g) 1]
-# c bridge past the gate strap, carrying the unit current
-rect m3 [expr {$W - 1.6}] [lindex $strap(c) 0] [expr {$W - 0.3}] [lindex $strap(c2) 1]
-stripes cs 1 {*}[lower cs]
-stripes cs 0 {*}[upper cs]
-stripes sw 1 {*}[lower sw]
-stripes sw 0 {*}[upper sw]
-stripes cc 1 {*}[lower cc]
-stripes cc 0 {*}[upper cc]
-foreach d {cs sw cc} {gates $d}
+lassign $strap(vss) y1 y2
+rect m3 0 $y1 [expr {$xc + ($nf(cs) / 2.0 - 1) * $pitch(cs) + 0.15}] $y2
+lassign $strap(s) y1 y2
+rect m3 1.6 $y1 [expr {$xc + $nf(cs) / 2.0 * $pitch(cs) + 0.15}] $y2
+lassign $strap(c2) y1 y2
+rect m3 1.6 $y1 [expr {$xc + ($nf(cc) / 2.0 - 1) * $pitch(cc) + 0.15}] $y2
+lassign $strap(c) y1 y2
+rect m3 3.0 $y1 [expr {$xc + $nf(sw) / 2.0 * $pitch(sw) + 0.15}] $y2
 lassign $strap(drain) y1 y2
-rect via3 [expr {$W - 1.1}] [expr {$y1 + 0.05}] [expr {$W - 0.3}] [expr {$y2 - 0.05}]
-rect via4 [expr {$W - 1.1}] [expr {$y1 + 0.05}] [expr {$W - 0.3}] [expr {$y2 - 0.05}]
+rect m3 [expr {$xc - $nf(cc) / 2.0 * $pitch(cc) - 0.15}] $y1 $W $y2
+# c bridge past the gate line, carrying the unit current
+rect m3 3.0 [lindex $strap(c) 0] 4.4 [lindex $strap(c2) 1]
+stripes cs 1 [lower cs] $strap(vss)
+stripes cs 0 [upper cs] $strap(s)
+stripes sw 1 [lower sw] $strap(s)
+stripes sw 0 [upper sw] $strap(c)
+stripes cc 1 [lower cc] $strap(c2)
+stripes cc 0 [upper cc] $strap(drain)
+foreach d {cs cc} {gates $d}
 
 # dummy slice: every terminal on one metal2 plate, tied to vss
 load gumra_dummy
 devices
 tie
-foreach d {cs sw cc} {stripes $d 0 [lindex [lower $d] 0] [lindex [upper $d] 1] 0}
+foreach d {cs sw cc} {stripes $d 0 [list [expr {$yc($d) + $lo($d) + 0.1}] [expr {$yc($d) + $hi($d) - 0.1}]]}
 rect m2 [expr {$xc - 5.2}] [expr {$gate(cs) - 0.3}] [expr {$xc + 5.2}] [expr {$gate(cc) + 0.3}]
 lassign $strap(vss) y1 y2
+rect m3 0 $y1 [expr {$xc + 4.6}] $y2
 rect via2 [expr {$xc - 4.5}] [expr {$y1 + 0.05}] [expr {$xc + 4.5}] [expr {$y2 - 0.05}]
 
-# array with a dummy ring
+# array with a dummy ring, every other column mirrored so that vss edges and drain
+# edges pair up and every cell but cell 0 has half its units either way round
 load gumra_array
 proc cell_at {x y} {
     if {$x < 4} {return [lindex $::map $x $y]}
     set k [lindex $::map [expr {7 - $x}] [expr {7 - $y}]]
     expr {$k == 0 ? "d" : $k}
 }
+proc unit_at {i j} {
+    expr {$i > 0 && $i < 9 && $j > 0 && $j < 9 && [cell_at [expr {$i - 1}] [expr {$j - 1}]] ne "d"}
+}
+proc mirrored {i} {expr {$i % 2 == 0}}
+# slice x to array x
+proc ax {i x} {expr {[mirrored $i] ? ($i + 1) * $::W - $x : $i * $::W + $x}}
+proc arect {layer i x1 y1 x2 y2} {
+    set a [ax $i $x1]
+    set b [ax $i $x2]
+    rect $layer [expr {min($a, $b)}] $y1 [expr {max($a, $b)}] $y2
+}
 for {set i 0} {$i < 10} {incr i} {
     for {set j 0} {$j < 10} {incr j} {
-        set kind dummy
-        if {$i > 0 && $i < 9 && $j > 0 && $j < 9 && [cell_at [expr {$i - 1}] [expr {$j - 1}]] ne "d"} {set kind unit}
+        set kind [expr {[unit_at $i $j] ? "unit" : "dummy"}]
         box values 0 0 0 0
-        getcell gumra_$kind child 0 0 parent [um [expr {$i * $W}]] [um [expr {$j * $H}]]
+        if {[mirrored $i]} {
+            getcell gumra_$kind h child 0 0 parent [um [expr {($i + 1) * $W}]] [um [expr {$j * $H}]]
+        } else {
+            getcell gumra_$kind child 0 0 parent [um [expr {$i * $W}]] [um [expr {$j * $H}]]
+        }
     }
 }
 
-# row straps
-proc row {name y x1 x2} {
-    lassign $::strap($name) y1 y2
-    rect m3 $x1 [expr {$y + $y1}] $x2 [expr {$y + $y2}]
-}
+# vss stacks on the shared vss edges, up to topmetal1 trunks
+set vss_edges [list $W [expr {3 * $W}] [expr {5 * $W}] [expr {7 * $W}] [expr {9 * $W}]]
+set drain_edges [list [expr {2 * $W}] [expr {4 * $W}] [expr {6 * $W}] [expr {8 * $W}]]
 for {set j 0} {$j < 10} {incr j} {
     set y [expr {$j * $H}]
     lassign $strap(vss) y1 y2
-    row vss $y 0 [expr {10 * $W}]
-    rect m5 0 [expr {$y + $y1}] [expr {10 * $W}] [expr {$y + $y2}]
-    rect m6 0 [expr {$y + [lindex $tm1(vss) 0]}] [expr {10 * $W}] [expr {$y + [lindex $tm1(vss) 1]}]
-    rect via5 0.5 [expr {$y + $y1 + 0.3}] [expr {10 * $W - 0.5}] [expr {$y + $y2 - 0.1}]
-    if {$j == 0 || $j == 9} continue
-    foreach name {drain vbn vcg} {row $name $y 0 [expr {10 * $W}]}
-    lassign $strap(drain) y1 y2
-    rect m5 $W [expr {$y + $y1}] [expr {9 * $W}] [expr {$y + $y2}]
-    rect m6 $W [expr {$y + [lindex $tm1(drain) 0]}] [expr {9 * $W}] [expr {$y + [lindex $tm1(drain) 1]}]
-    rect via5 [expr {$W + 0.5}] [expr {$y + $y1 + 0.1}] [expr {9 * $W - 0.5}] [expr {$y + $y2 - 0.1}]
-    # bias buses in the ring columns
-    foreach {name x} [list vbn 2 vcg [expr {9 * $W + 2}]] {
-        lassign $strap($name) y1 y2
-        rect via3 $x [expr {$y + $y1 + 0.05}] [expr {$x + 2}] [expr {$y + $y2 - 0.05}]
+    foreach x $vss_edges {
+        rect m3 [expr {$x - 1.0}] [expr {$y + $y1}] [expr {$x + 1.0}] [expr {$y + $y2}]
+        foreach via {via3 via4 via5} {
+            rect $via [expr {$x - 0.9}] [expr {$y + $y1 + 0.05}] [expr {$x + 0.9}] [expr {$y + $y2 - 0.05}]
+        }
+        rect via6 [expr {$x - 1.5}] [expr {$y + $y1 - 0.3}] [expr {$x + 1.5}] [expr {$y + $y2 + 0.3}]
     }
 }
-rect m4 2 $H 4 [expr {9 * $H}]
-rect m4 [expr {9 * $W + 2}] $H [expr {9 * $W + 4}] [expr {9 * $H}]
 
-# cell tracks and channel
+# drain stacks on the shared drain edges, up to topmetal2 trunks
+for {set j 1} {$j < 9} {incr j} {
+    set y [expr {$j * $H}]
+    lassign $strap(drain) y1 y2
+    set ym [expr {$y + ($y1 + $y2) / 2}]
+    foreach x $drain_edges {
+        foreach via {via3 via4} {
+            rect $via [expr {$x - 1.2}] [expr {$y + $y1 + 0.05}] [expr {$x + 1.2}] [expr {$y + $y2 - 0.05}]
+        }
+        rect via5 [expr {$x - 0.9}] [expr {$ym - 0.9}] [expr {$x + 0.9}] [expr {$ym + 0.9}]
+        rect m6 [expr {$x - 1.25}] [expr {$ym - 1.25}] [expr {$x + 1.25}] [expr {$ym + 1.25}]
+        rect via6 [expr {$x - 1.25}] [expr {$ym - 1.25}] [expr {$x + 1.25}] [expr {$ym + 1.25}]
+    }
+    # the drain strap runs on over a dummy inside the array
+    for {set i 1} {$i < 9} {incr i} {
+        if {![unit_at $i $j]} {arect m3 $i 0 [expr {$y + $y1}] $W [expr {$y + $y2}]}
+    }
+}
+
+# bias rows and buses in the ring columns
+for {set j 1} {$j < 9} {incr j} {
+    set y [expr {$j * $H}]
+    lassign $strap(vbn) y1 y2
+    rect m3 2 [expr {$y + $y1}] [expr {9 * $W}] [expr {$y + $y2}]
+    rect via3 2 [expr {$y + $y1 + 0.05}] 4 [expr {$y + $y2 - 0.05}]
+    lassign $strap(vcg) y1 y2
+    rect m3 $W [expr {$y + $y1}] [expr {9 * $W + 7}] [expr {$y + $y2}]
+    rect via3 [expr {9 * $W + 5}] [expr {$y + $y1 + 0.05}] [expr {9 * $W + 7}] [expr {$y + $y2 - 0.05}]
+}
+rect m4 2 $H 4 [expr {9 * $H}]
+rect m4 [expr {9 * $W + 5}] $H [expr {9 * $W + 7}] [expr {9 * $H}]
+
+# cell tracks, gates on metal5 between the trunks and c and s on metal4
+# near the vss edge, spread apart to keep the gates light
+set gband {5.0 9.6}
+set csband {1.7 2.5}
+proc gslot {q n} {
+    lassign $::gband x1 x2
+    expr {$n == 1 ? $x1 : $x1 + $q * ($x2 - $x1) / ($n - 1)}
+}
+# channel lines below the array, gates first and wide apart
 set lines {g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 c1 c2 c3 c4 c5 c6 c7 c8 c9 s1 s2 s3 s4 s5 s6 s7 s8 s9}
-proc line_y {name} {expr {-2.0 - [lsearch $::lines $name] * $::tpitch}}
+proc line_y {name} {
+    set n [lsearch $::lines $name]
+    expr {$n < 10 ? -1.5 - $n * 1.5 : -1.5 - 9 * 1.5 - 1.5 - ($n - 10) * 1.0}
+}
 set reach [dict create]
 for {set x 0} {$x < 8} {incr x} {
+    set i [expr {$x + 1}]
     set slots {}
     for {set y 0} {$y < 8} {incr y} {
         set k [cell_at $x $y]
         if {$k ne "d" && $k ni $slots} {lappend slots $k}
     }
-    set x0 [expr {($x + 1) * $W + $tx0}]
+    set n [llength $slots]
+    set pairs [expr {$n - ("0" in $slots)}]
+    lassign $csband x0 room
+    set p [expr {min(0.8, $room / (2 * $pairs - 1))}]
+    set m 0
     foreach k $slots {
-        set q [lsearch $slots $k]
+        set gx [gslot [lsearch $slots $k] $n]
+        set tx(g) $gx
+        if {$k != 0} {
+            set tx(c) [expr {$x0 + $m * $p}]
+            set tx(s) [expr {$x0 + ($m + 1) * $p}]
+            incr m 2
+        }
         set nets [expr {$k == 0 ? {g} : {g c s}}]
         set top 0
         for {set y 0} {$y < 8} {incr y} {
             if {[cell_at $x $y] ne $k} continue
-            set top [expr {($y + 1) * $H}]
-            foreach net $nets {
-                set tx [expr {$x0 + (3 * $q + [lsearch {g c s} $net]) * $tpitch}]
-                lassign $strap($net) y1 y2
-                rect via3 $tx [expr {$top + $y1 + 0.05}] [expr {$tx + $track}] [expr {$top + $y2 - 0.05}]
+            set j [expr {$y + 1}]
+            set base [expr {$j * $H}]
+            set top $base
+            # metal2 gate line from the switch to a via stack under the track
+            lassign $strap(g) y1 y2
+            arect m2 $i [expr {$xc - $nf(sw) / 2.0 * $pitch(sw) + 0.1}] [expr {$base + $y1}] [expr {$gx + 0.2}] [expr {$base + $y2}]
+            arect via2 $i [expr {$gx - 0.1}] [expr {$base + $gate(sw) - 0.1}] [expr {$gx + 0.1}] [expr {$base + $gate(sw) + 0.1}]
+            arect m3 $i [expr {$gx - 0.2}] [expr {$base + $gate(sw) - 0.2}] [expr {$gx + 0.2}] [expr {$base + $gate(sw) + 0.2}]
+            arect m4 $i [expr {$gx - 0.2}] [expr {$base + $gate(sw) - 0.2}] [expr {$gx + 0.2}] [expr {$base + $gate(sw) + 0.2}]
+            arect via3 $i [expr {$gx - 0.1}] [expr {$base + $gate(sw) - 0.1}] [expr {$gx + 0.1}] [expr {$base + $gate(sw) + 0.1}]
+            arect via4 $i [expr {$gx - 0.1}] [expr {$base + $gate(sw) - 0.1}] [expr {$gx + 0.1}] [expr {$base + $gate(sw) + 0.1}]
+            if {$k != 0} {
+                foreach net {c s} name {c2 s} {
+                    set ty [expr {$base + [lindex $strap($name) 0] + 0.9}]
+                    arect via3 $i [expr {$tx($net) - 0.1}] [expr {$ty - 0.3}] [expr {$tx($net) + 0.1}] [expr {$ty + 0.3}]
+                }
             }
         }
         foreach net $nets {
-            set tx [expr {$x0 + (3 * $q + [lsearch {g c s} $net]) * $tpitch}]
             set ly [line_y $net$k]
-            rect m4 $tx [expr {$ly - $track - 0.1}] [expr {$tx + $track}] [expr {$top + [lindex $strap(g) 1] + 0.2}]
-            rect via3 $tx [expr {$ly - $track}] [expr {$tx + $track}] $ly
-            dict lappend reach $net$k $tx
+            set layer [expr {$net eq "g" ? "m5" : "m4"}]
+            set ytop [expr {$top + ($net eq "g" ? $gate(sw) + 0.2 : [lindex $strap([expr {$net eq "c" ? "c2" : "s"}]) 0] + 1.3)}]
+            arect $layer $i [expr {$tx($net) - $track / 2}] [expr {$ly - 0.3}] [expr {$tx($net) + $track / 2}] $ytop
+            arect via3 $i [expr {$tx($net) - 0.1}] [expr {$ly - 0.25}] [expr {$tx($net) + 0.1}] [expr {$ly - 0.05}]
+            if {$net eq "g"} {
+                arect m4 $i [expr {$tx($net) - 0.2}] [expr {$ly - 0.35}] [expr {$tx($net) + 0.2}] [expr {$ly + 0.05}]
+                arect via4 $i [expr {$tx($net) - 0.1}] [expr {$ly - 0.25}] [expr {$tx($net) + 0.1}] [expr {$ly - 0.05}]
+            }
+            dict lappend reach $net$k [ax $i $tx($net)]
         }
     }
 }
 dict for {name xs} $reach {
     set ly [line_y $name]
-    set x1 [expr {[string index $name 0] eq "g" ? 0 : [tcl::mathfunc::min {*}$xs] - 0.1}]
-    rect m3 $x1 [expr {$ly - $track}] [expr {[tcl::mathfunc::max {*}$xs] + $track + 0.1}] $ly
+    set x1 [expr {[string index $name 0] eq "g" ? 0 : [tcl::mathfunc::min {*}$xs] - 0.3}]
+    rect m3 $x1 [expr {$ly - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $ly
 }
 
-# topmetal2 trunks and buses
-set bottom [expr {[line_y s9] - $track - 3}]
-for {set i 1} {$i < 9} {incr i} {
-    set x [expr {$i * $W}]
-    rect m7 [expr {$x + 1.1}] [expr {$bottom - 0.1}] [expr {$x + 5.2}] [expr {10 * $H}]
-    rect m7 [expr {$x + 7.3}] $H [expr {$x + 11.5}] [expr {10 * $H + 3.1}]
-    for {set j 0} {$j < 10} {incr j} {
-        set y [expr {$j * $H}]
-        lassign $tm1(vss) y1 y2
-        rect via6 [expr {$x + 1.1}] [expr {$y + $y1}] [expr {$x + 5.2}] [expr {$y + $y2}]
-        if {$j == 0 || $j == 9} continue
-        lassign $tm1(drain) y1 y2
-        rect via6 [expr {$x + 7.3}] [expr {$y + $y1}] [expr {$x + 11.5}] [expr {$y + $y2}]
-    }
+# vss trunks for two columns each, on both top metals for a low drop, down to the vss bus
+set bottom [expr {[line_y s9] - 3}]
+foreach x $vss_edges {
+    rect m6 [expr {$x - 1.5}] 0 [expr {$x + 1.5}] [expr {9 * $H + 5}]
+    rect m7 [expr {$x - 3.0}] [expr {$bottom - 0.1}] [expr {$x + 3.0}] [expr {9 * $H + 5}]
 }
-# 12 um buses: 160 mA peak under 16 mA/um
-rect m7 $W [expr {10 * $H + 3}] [expr {9 * $W}] [expr {10 * $H + 15}]
-rect m7 $W [expr {$bottom - 12}] [expr {9 * $W}] $bottom
+# drain trunks 3 um wide for the 41 mA peak of two columns at 16 mA/um, up to the drain bus
+foreach x $drain_edges {
+    rect m7 [expr {$x - 1.5}] [expr {$H + [lindex $strap(drain) 0] - 1.0}] [expr {$x + 1.5}] [expr {10 * $H + 3.1}]
+}
+# buses for the 160 mA peak at 16 mA/um
+rect m7 [expr {2 * $W - 1.5}] [expr {10 * $H + 3}] [expr {8 * $W + 1.5}] [expr {10 * $H + 13}]
+rect m7 [expr {$W - 3.0}] [expr {$bottom - 12}] [expr {9 * $W + 3.0}] $bottom
 
 # ports
-pin drain m7 $W [expr {10 * $H + 3}] [expr {9 * $W}] [expr {10 * $H + 15}]
+pin drain m7 [expr {2 * $W - 1.5}] [expr {10 * $H + 3}] [expr {8 * $W + 1.5}] [expr {10 * $H + 13}]
 for {set k 0} {$k < 10} {incr k} {
     set ly [line_y g$k]
-    pin g$k m3 0 [expr {$ly - $track}] 1 $ly
+    pin g$k m3 0 [expr {$ly - 0.3}] 1 $ly
 }
 pin vbn m4 2 $H 4 [expr {$H + 2}]
-pin vcg m4 [expr {9 * $W + 2}] $H [expr {9 * $W + 4}] [expr {$H + 2}]
-pin vss m7 $W [expr {$bottom - 12}] [expr {9 * $W}] $bottom
+pin vcg m4 [expr {9 * $W + 5}] $H [expr {9 * $W + 7}] [expr {$H + 2}]
+pin vss m7 [expr {$W - 3.0}] [expr {$bottom - 12}] [expr {9 * $W + 3.0}] $bottom
 
 select top cell
 gds write gumra_array.gds
