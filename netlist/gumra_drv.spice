@@ -2,10 +2,11 @@
 
 .subckt gumra_drv pulse en g vdd vss weight=1
 
-* the switch-gate wire is about 10 fF plus 5 fF a unit, so the gate path is
-* scaled by weight plus 0.4 (set on the drain current) to give every cell the
-* same gate waveform; two fingers a weight keep the drain junction per micron equal
-.param scale={weight+0.4}
+* the drawn switch-gate wire is about 8 fF a unit plus a few fF, so the gate path
+* is scaled by weight plus 0.25 (set on the extracted array's drain current) to give
+* every cell nearly the same gate waveform; two fingers a weight keep the drain
+* junction per micron equal
+.param scale={weight+0.25}
 
 * local pulse complement for the latch
 xnk pulse_b pulse vss vss sg13_lv_nmos w=1u l=0.13u

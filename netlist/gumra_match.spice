@@ -1,6 +1,6 @@
 * coils are l with series r for a q of 10 at 2.0 ghz, r = 1.25664e9 * l
 
-.subckt gumra_match drain rfout vcasc vss lchoke=1.1n lseries=2.0n ltrap=1.5n
+.subckt gumra_match drain rfout vcasc vss lchoke=1.1n lseries=2.03n ltrap=1.5n
 
 * 2f0 trap, 1.6 nH in the loop with its lead and return
 ltrap drain trap_r {ltrap}
@@ -23,9 +23,9 @@ xrdamp damp vss vss rppd w=10u l=0.8u m=10
 * dc block, 60 pF
 xcblock drain block cap_cmim w=50u l=50u m=16
 
-* l-match to about 15.5 ohm at the drain
+* l-match to about 17 ohm at the drain
 lseries block series_r {lseries}
 rseries series_r rfout {1.25664e9*lseries}
-xcshunt rfout vss cap_cmim w=36.96u l=36.96u
+xcshunt rfout vss cap_cmim w=36.3u l=36.3u
 
 .ends gumra_match
