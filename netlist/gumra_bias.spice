@@ -6,10 +6,10 @@ xnref iref iref vss vss sg13_lv_nmos w=4u l=8u ng=1 m=16
 xnout pd iref vss vss sg13_lv_nmos w=4u l=8u ng=1 m=16
 xncg pc iref vss vss sg13_lv_nmos w=4u l=8u ng=1 m=16
 
-* pmos mirror 5:13, 260 uA into the replica, 2.1 mA a unit; the unit current is set
+* pmos mirror 6:12, 200 uA into the replica, 1.6 mA a unit; the unit current is set
 * below the first build's 2.54 mA so that the total supply power at tt stays under 110 mW
-xpref pd pd vdd vdd sg13_lv_pmos w=16u l=2u ng=2 m=5
-xpout rd pd vdd vdd sg13_lv_pmos w=16u l=2u ng=2 m=13
+xpref pd pd vdd vdd sg13_lv_pmos w=16u l=2u ng=2 m=6
+xpout rd pd vdd vdd sg13_lv_pmos w=16u l=2u ng=2 m=12
 
 * replica unit, an eighth of a unit with its switch held on, in the same order
 * as the array (cascode, switch, current source); an eighth keeps the

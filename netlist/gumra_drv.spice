@@ -31,21 +31,23 @@ xp2 q x_b vdd vdd sg13_lv_pmos w={2.4e-6*weight} l=0.13u
 xnf q pulse x vss sg13_lv_nmos w=0.3u l=0.13u
 xpf q pulse_b x vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* nand, pulse input next to the output
+* nand, en input next to the output; with pulse there, the stack node charged up
+* while en was low and slowed the first pulse after a word step at ss_hot
 * about 10 fF of pulse input a unit, fanout near 3 into the output inverter
-xna gate_b pulse mid vss sg13_lv_nmos w={3e-6*scale} l=0.13u ng={2*weight}
-xne mid q vss vss sg13_lv_nmos w={3e-6*scale} l=0.13u ng={2*weight}
+xne gate_b q mid vss sg13_lv_nmos w={3e-6*scale} l=0.13u ng={2*weight}
+xna mid pulse vss vss sg13_lv_nmos w={3e-6*scale} l=0.13u ng={2*weight}
 xpa gate_b pulse vdd vdd sg13_lv_pmos w={3e-6*scale} l=0.13u ng={2*weight}
 * only holds gate_b high while en is low
 xpe gate_b q vdd vdd sg13_lv_pmos w={0.6e-6*scale} l=0.13u ng={2*weight}
 
-* switch-gate inverter, about 65 fF of switch gate and wire a unit
+* switch-gate inverter, about 100 fF of switch gate and wire a unit
 * the pmos sets the turn-on edge, which the cell current follows only near the
 * top of the swing; the nmos sets the turn-off edge and with it the conduction
 xno g gate_b vss vss sg13_lv_nmos w={6e-6*scale} l=0.13u ng={2*weight}
-xpo g gate_b vdd vdd sg13_lv_pmos w={8e-6*scale} l=0.13u ng={4*weight}
+xpo g gate_b vdd vdd sg13_lv_pmos w={16e-6*scale} l=0.13u ng={4*weight}
 
-* decoupling, 1.9 pF a unit against the 1 nH vdd bond wire
-xdec vdd vss cap_cmim w=36u l=36u m={weight}
+* decoupling, 7.8 pF a unit against the 1 nH vdd bond wire, because a word step that
+* turns on most cells pulls vdd down while the first gate pulses rise
+xdec vdd vss cap_cmim w=36u l=36u m={4*weight}
 
 .ends gumra_drv

@@ -94,9 +94,79 @@ against the carrier.
 Extracted array with the attempt-2 network
 ------------------------------------------
 
+This run checked attempt 2 on the drawn array and is not counted as an attempt.
+
 Once the drawn array replaced the schematic, the drain carried about 2.0 pF of wiring and the
 switch gates about 2.0 pF more than the estimate. The 1 pF MIM was removed and the choke and
 L-match retuned (0.96 nH choke, 2.4 nH series coil, 1.85 pF shunt), which raised match and choke
 loss to 1.67 to 1.79 dB. At ss_hot the drivers no longer lifted the cell-9 gate above 0.82 V, so
 the array delivered 8.1 dBm (11.4%). tt gave 15.21 dBm and 28.4% with 33.9 mW on vdd, and ff_hot
 15.98 dBm and 27.7% with 43.5 mW on vdd and a 3.42 V peak.
+
+The array was then redrawn with 435 fF of drain wiring and 581 fF on the switch gates
+(``doc/failures/array_wiring.rst``).
+
+Attempt 3: extracted array, current and load set by the rows that were already met
+----------------------------------------------------------------------------------
+
+On the redrawn array the trap loop became 1.6 nH with 0.99 pF, the choke 1.1 nH, and the
+L-match was set near 17 ohm at tt. The vcasc bypass was raised to 300 pF so that only 13% of the
+choke's RF current reaches the snubber, which brought match and choke loss to 1.25 to 1.29 dB.
+With the first build's 2.54 mA a unit the total supply power at tt was 119.7 mW and the drain
+crossed both of its limits (0.46 V at tt, 3.32 V at ff_hot), and those rows held before, so the
+unit current was lowered to 2.1 mA (a 5:13 mirror into the replica). Extracted array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pout (dBm)
+     - Efficiency (%)
+     - vdd / vcasc (mW)
+     - Drain min / peak (V)
+     - AM-PM (deg)
+   * - tt
+     - 14.58
+     - 26.9
+     - 28.7 / 78.3
+     - 0.570 / 2.91
+     - 6.5
+   * - ss_hot
+     - 11.10
+     - 18.5
+     - 20.3 / 49.5
+     - 0.688 / 2.45
+     - 9.7
+   * - ff_hot
+     - 15.12
+     - 25.9
+     - 36.8 / 88.8
+     - 0.579 / 3.19
+     - 5.6
+
+Every row that held before holds again, and AM-PM now meets its row at these corners, but
+efficiency and pout at ss_hot fall short. The pulse bench on the extracted array shows why: the
+cell current conducts 26% of the period at tt and ff_hot but only 18.6 to 19.2% at ss_hot, where
+the drivers no longer lift the larger drawn gate load fast enough, and I(f0)/Idc of the unit falls
+to 1.43 to 1.49. The drain then swings 0.69 V short of the headroom row at ss_hot while tt sets
+the power and ff_hot the peak.
+
+Analysis
+--------
+
+The three attempts show that the drain network is no longer the limit: an ideal-pulse harmonic sum
+over the trap network bounds the worst corner at 32.7%, and attempt 1 reached 28.5 to 32.7% on the
+schematic when the swing was allowed past its limits. The limit is the spread of the pulse path
+over corners. One load and one current must serve ss_hot, where the cells conduct 19% on the
+extracted array, and tt and ff_hot, where they conduct 26% and the same load drives the drain to its
+limits and the total power to 110 mW. Meeting efficiency and pout together needs conduction within
+24 to 26% at every corner, which the sizing of the present open-loop pulse path has not reached
+(``doc/failures/pulse_slow_corners.rst``, ``doc/failures/pulse_corner_trim.rst``), and about 30%
+less switch-gate energy, which the switch-drop row (0.08 V at ss_hot) forbids with the switch
+between the cascode and the current source. A conduction loop that servoes the pulse width to 25%
+is the next change of architecture that can close these rows. Until then efficiency and pout stay
+in ``signoff/pending`` with these figures.
+
+A high-pass L-match (series MIM, shunt coil) was also computed. It holds the drain load within
+0.1 ohm over the MIM corners, against 14.3 to 17.8 ohm for the low-pass L-match, and loses about
+1.15 dB, but passes the third harmonic at about -17 dBc against -30 dBc, so it was not built.
