@@ -6,19 +6,19 @@ xnref iref iref vss vss sg13_lv_nmos w=4u l=8u ng=1 m=16
 xnout pd iref vss vss sg13_lv_nmos w=4u l=8u ng=1 m=16
 xncg pc iref vss vss sg13_lv_nmos w=4u l=8u ng=1 m=16
 
-* pmos mirror 6:12, 200 uA into the replica, 1.6 mA a unit; the unit current is set
+* pmos mirror 5:20, 400 uA into the replica, 1.6 mA a unit; the unit current is set
 * below the first build's 2.54 mA so that the total supply power at tt stays under 110 mW
-xpref pd pd vdd vdd sg13_lv_pmos w=16u l=2u ng=2 m=6
-xpout rd pd vdd vdd sg13_lv_pmos w=16u l=2u ng=2 m=12
+xpref pd pd vdd vdd sg13_lv_pmos w=16u l=2u ng=2 m=5
+xpout rd pd vdd vdd sg13_lv_pmos w=16u l=2u ng=2 m=20
 
-* replica unit, an eighth of a unit with its switch held on, in the same order
-* as the array (cascode, switch, current source); an eighth keeps the
-* full-scale spread near 2% (1 sigma) and draws 0.4 mW less than a quarter
-* the cascode is a sixth of a unit, not an eighth: the lower density offsets
+* replica unit, a quarter of a unit with its switch held on, in the same order
+* as the array (cascode, switch, current source); a quarter rather than an eighth,
+* because at 1.6 mA a unit the eighth left 3.4% full-scale spread (1 sigma) at ss_cold
+* the cascode is a third of a unit, not a quarter: the lower density offsets
 * the threshold drop that the array cascode sees at its higher drain voltage
-xrcc rd vcg rc vss sg13_hv_nmos w=20u l=0.45u ng=2 m=1
-xrsw rc vdd rs vss sg13_lv_nmos w=5.5u l=0.13u ng=1 m=1
-xrcs rs rd vss vss sg13_lv_nmos w=12u l=0.18u ng=2 m=1
+xrcc rd vcg rc vss sg13_hv_nmos w=40u l=0.45u ng=4 m=1
+xrsw rc vdd rs vss sg13_lv_nmos w=11u l=0.13u ng=2 m=1
+xrcs rs rd vss vss sg13_lv_nmos w=24u l=0.18u ng=4 m=1
 
 * vbn isolation of about 50 ohm, for an 8 ns time constant, and decoupling
 xrbn rd vbn vss rppd w=10u l=2u
