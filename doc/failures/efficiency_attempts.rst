@@ -144,12 +144,54 @@ unit current was lowered to 2.1 mA (a 5:13 mirror into the replica). Extracted a
      - 0.579 / 3.19
      - 5.6
 
-Every row that held before holds again, and AM-PM now meets its row at these corners, but
-efficiency and pout at ss_hot fall short. The pulse bench on the extracted array shows why: the
+Total power, headroom and the drain peak hold again, and AM-PM meets its row at these corners,
+but efficiency and pout at ss_hot fall short, and the word bench then counted 17 cut pulses at
+ss_hot (``word_step_droop.rst``). The pulse bench on the extracted array shows why: the
 cell current conducts 26% of the period at tt and ff_hot but only 18.6 to 19.2% at ss_hot, where
 the drivers no longer lift the larger drawn gate load fast enough, and I(f0)/Idc of the unit falls
 to 1.43 to 1.49. The drain then swings 0.69 V short of the headroom row at ss_hot while tt sets
 the power and ff_hot the peak.
+
+Set that landed
+---------------
+
+Keeping every word change whole at ss_hot took a stronger switch-gate pull-up, which widened the
+conduction at tt to 31%, so the unit current fell to 1.6 mA to hold the total power at tt. The
+whole sign-off run on the extracted array (``signoff run signoff/gumra.toml``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pout (dBm)
+     - Efficiency (%)
+     - vdd / vcasc (mW)
+     - Drain min / peak (V)
+     - AM-PM (deg)
+   * - tt
+     - 13.52
+     - 21.5
+     - 31.6 / 73.3
+     - 0.737 / 2.75
+     - 5.0
+   * - ss_cold
+     - 11.34
+     - 18.2
+     - 22.9 / 52.0
+     - 0.741 / 2.42
+     - 10.5
+   * - ss_hot
+     - 10.84
+     - 16.6
+     - 22.5 / 50.5
+     - 0.785 / 2.38
+     - 8.8
+   * - ff_hot
+     - 14.06
+     - 20.9
+     - 41.4 / 80.8
+     - 0.763 / 3.03
+     - 3.1
 
 Analysis
 --------
@@ -157,9 +199,9 @@ Analysis
 The three attempts show that the drain network is no longer the limit: an ideal-pulse harmonic sum
 over the trap network bounds the worst corner at 32.7%, and attempt 1 reached 28.5 to 32.7% on the
 schematic when the swing was allowed past its limits. The limit is the spread of the pulse path
-over corners. One load and one current must serve ss_hot, where the cells conduct 19% on the
-extracted array, and tt and ff_hot, where they conduct 26% and the same load drives the drain to its
-limits and the total power to 110 mW. Meeting efficiency and pout together needs conduction within
+over corners. One load and one current must serve ss_hot, where the cells conduct 19 to 23% on
+the extracted array, and tt and ff_hot, where they conduct 26 to 31% and the same load drives the
+drain to its limits and the total power to 110 mW. Meeting efficiency and pout together needs conduction within
 24 to 26% at every corner, which the sizing of the present open-loop pulse path has not reached
 (``doc/failures/pulse_slow_corners.rst``, ``doc/failures/pulse_corner_trim.rst``), and about 30%
 less switch-gate energy, which the switch-drop row (0.08 V at ss_hot) forbids with the switch

@@ -3,7 +3,7 @@
 Gumra is a 6-bit digital polar power amplifier for 2.0 GHz in IHP SG13G2. The amplitude word turns
 on switched current-source cells (three binary cells of 1, 2 and 4 units and seven thermometer
 cells of 8 units, 63 units in all). Every unit conducts for 25% of each carrier period into an
-L-match, for at least 13 dBm into 50 ohm. The bias, not the supply, sets the output current. The
+L-match with a series trap at 2f0, for at least 13 dBm into 50 ohm. The bias, not the supply, sets the output current. The
 reduced conduction angle trades peak power for efficiency, and the drain swings to nearly twice the
 cascode supply, so that supply stays near 1.8 V to keep the thick-oxide cascode within its 3.3 V
 rating.
@@ -18,32 +18,44 @@ rating.
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet), from one whole `signoff run
-signoff/gumra.toml` on 2026-12-20 with fixed seeds. Each names the bench (deck in `benches/`) that
-made it. Power, efficiency and the drain voltages are at code 63.
+The transistor figures below are from the extracted array: gumra_array drawn in Magic, extracted
+with capacitance only and merged to 33 devices (`make layout`), inside the schematic of every other
+block. They come from one whole `signoff run signoff/gumra.toml` on commit c2ad8aa with fixed
+seeds, and each row names its bench (deck in `benches/`). Power, efficiency and the drain voltages
+are at code 63. The next commit, 5a36ef4, changed only the bias replica (a quarter of a unit at
+400 uA instead of an eighth at 200 uA, for the same unit current), and the full-scale spread
+marked with an asterisk is from `signoff sim signoff/gumra.toml dnl --samples 30` on it. The CI
+run of every landing prints all figures again.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
 | Rising steps over codes 8 to 63 | at least 7 | 7 | 7 | 7 | 7 | tx |
-| Output power (dBm) | at least 13 | 13.53 | 11.93 | 11.56 | 13.84 | tx |
-| Efficiency, all supplies (%) | at least 28 | 20.7 | 18.9 | 17.4 | 19.2 | tx |
-| Total supply power (mW) | at most 110 at tt | 108.7 | 82.6 | 82.2 | 125.9 | tx |
-| vdd / vcasc power (mW) | | 24.7 / 84.0 | 18.5 / 64.1 | 18.2 / 64.0 | 31.7 / 94.3 | tx |
-| AM-PM, codes 8 to 63 (deg) | at most 12 | 6.50 | 13.49 | 12.34 | 5.65 | tx |
-| Drain minimum while conducting (V) | at least 0.48 | 0.644 | 0.640 | 0.684 | 0.756 | tx |
-| Drain peak (V) | at most 3.3 | 2.74 | 2.35 | 2.31 | 3.11 | tx |
-| Ripple sideband (dBc) | at most -40 | -48.4 | -50.0 | -51.0 | -49.5 | ripple |
-| Worst DNL over 30 samples (LSB) | at most 0.5 | 0.212 | 0.211 | 0.158 | 0.180 | dnl |
-| Full-scale spread, 1 sigma / mean | at most 0.03 | 0.016 | 0.016 | 0.010 | 0.013 | dnl |
-| Conduction, lowest to highest weight (%) | 24 to 26 | 27.2 to 27.3 | 21.6 to 22.1 | 22.1 to 22.5 | 27.4 to 29.1 | pulse |
-| Pulse generator and drivers, vdd (mW) | | 21.7 | 16.0 | 15.7 | 30.4 | pulse |
-| Drain load at 2.0 GHz (ohm) | | 14.5 - j0.1 | 13.2 - j1.3 | 12.7 - j1.4 | 15.4 + j1.9 | match |
-| Drain impedance at 2f0 (ohm) | | 6.5 | 5.8 | 5.8 | 7.3 | match |
-| Match and choke loss (dB) | at most 1.2 | 1.61 | 1.58 | 1.58 | 1.66 | match |
+| Output power (dBm) | at least 13 | 13.52 | 11.34 | 10.84 | 14.06 | tx |
+| Efficiency, all supplies (%) | at least 28 | 21.5 | 18.2 | 16.6 | 20.9 | tx |
+| Total supply power (mW) | at most 110 at tt | 104.9 | 74.8 | 72.9 | 122.2 | tx |
+| vdd / vcasc power (mW) | | 31.6 / 73.3 | 22.9 / 52.0 | 22.5 / 50.5 | 41.4 / 80.8 | tx |
+| AM-PM, codes 8 to 63 (deg) | at most 12 | 4.99 | 10.50 | 8.80 | 3.10 | tx |
+| Drain minimum while conducting (V) | at least 0.48 | 0.737 | 0.741 | 0.785 | 0.763 | tx |
+| Drain peak (V) | at most 3.3 | 2.75 | 2.42 | 2.38 | 3.03 | tx |
+| Settling after a 0 to 63 or 63 to 0 step (LSB) | at most 0.5 | 0.07 | 5.63 | 4.74 | 0.25 | step |
+| Drain minimum / peak after the step (V) | 0.48 / 3.3 | 0.661 / 2.80 | 0.674 / 2.44 | 0.735 / 2.40 | 0.699 / 3.06 | step |
+| Ripple sideband (dBc) | at most -40 | -49.8 | -46.5 | -46.7 | -51.2 | ripple |
+| Worst DNL over 30 samples (LSB) | at most 0.5 | 0.368 | 0.427 | 0.284 | 0.263 | dnl |
+| Full-scale spread, 1 sigma / mean | at most 0.03 | 0.024* | 0.027* | | | dnl |
+| Conduction, lowest to highest weight (%) | 24 to 26 | 31.3 to 34.9 | 21.9 to 23.4 | 22.8 to 25.6 | 27.3 to 32.4 | pulse |
+| Unit I(f0)/Idc, lowest weight | at least 1.7 | 1.38 | 1.43 | 1.37 | 1.39 | pulse |
+| Drain load at 2.0 GHz (ohm) | | 17.9 - j0.8 | 16.4 - j1.2 | 16.3 - j1.2 | 19.5 + j0.3 | match |
+| Drain impedance at 2f0 / 3f0 (ohm) | 3f0 at most 15 | 1.9 / 9.6 | 5.0 / 9.1 | 5.0 / 9.2 | 3.8 / 10.3 | match |
+| Match and choke loss (dB) | at most 1.2 | 1.267 | 1.267 | 1.268 | 1.285 | match |
 | Runt pulses at word changes | none | | | 0 | 0 | word |
-| Array current in reset, clocks held high (mA) | at most 0.1 | 0.055 | | 0.081 | 0.057 | reset |
-| Switch drop at full current (V) | at most 0.08 | | | 0.072 | | unit |
-| 1 dB bandwidth (MHz, stretch) | at least 150 | 385 | | | | bw |
+| Array current in reset, clocks held high (mA) | at most 0.1 | 0.034 | | 0.052 | 0.039 | reset |
+| Switch drop at full current (V) | at most 0.08 | | | 0.059 | | unit |
+| 1 dB bandwidth (MHz, stretch) | at least 150 | 400 | | | | bw |
+
+The drawn core alone passes its own configuration, `signoff/gumra_array.toml`: zero DRC errors in
+KLayout's deck (and in Magic's full rules, run by hand), an LVS match in netgen, and its full-scale
+current within 10% of 63 units. The layout is plotted in `doc/gumra_array_layout.png`. At tt the
+drain stays between 0.65 and 2.83 V from 1.8 to 2.2 GHz (bw bench), inside both drain limits.
 
 Limits without a row of the specification are the project's own, from its design review
 (`doc/design_review.rst`). The word bench runs each corner with the decoder's clock-to-output delay
@@ -54,12 +66,15 @@ at 120 and 450 ps and reports the worse.
 The sign-off run ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending` with its
 worst value, and nothing is signed off.
 
-The whole circuit works at every corner (rising steps 7 of 7), and DNL, ripple, headroom, drain
-peak, total power at tt, word changes and reset meet their limits. Output power and AM-PM miss at
-the slow corners, and efficiency misses everywhere. The pulse reaching the switches is 27% wide at
-tt and ff_hot and 22% at the slow corners, where the slow gate edges eat it, and the match loses
-1.6 dB because the drain carries 10 pF to keep the second harmonic low. The model, the decoder's
-own bench and flow, the drawn and extracted core and the datasheet are not built yet.
+The whole circuit works at every corner on the extracted array, and DNL, AM-PM, ripple, headroom,
+drain peak, total power at tt, word changes, reset and the full-scale spread meet their limits.
+Output power and efficiency miss. The output stage now has the switch between cascode and current
+source and a 2f0 trap (`doc/output_stage.rst`), and three recorded attempts
+(`doc/failures/efficiency_attempts.rst`) show that the open-loop pulse path is the limit: the
+cells conduct 22% of the period at the slow corners and 31% at tt, so one load and one unit current
+cannot give 13 dBm at ss_hot while holding total power at tt and the drain limits. The step
+settling misses at the slow corners, where the gate amplitude follows the ringing vdd. The model,
+the decoder's own bench and flow, and the datasheet are not built yet.
 
 ## Running it
 
@@ -70,8 +85,10 @@ the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with numpy and pytes
 
 | Command | What it does |
 |---|---|
-| `make tx` | builds the decoder for Icarus and runs the stepped transient at tt, printing its figures |
+| `make tx` | builds the decoder for Icarus and the drawn array, and runs the stepped transient at tt, printing its figures |
 | `make test` | runs the pytest tests of the measurements, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | draws gumra_array in Magic and extracts it (capacitance only), merged to one device per cell and device type |
+| `make crossed` | runs each block's shortest bench at the crossed corners of `corners/crossed.toml`, outside CI |
 
 `.ci/run` installs what the tests use and calls `make test`.
 
@@ -80,9 +97,11 @@ the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with numpy and pytes
 | Path | Contents |
 |---|---|
 | `netlist/` | one SPICE subcircuit a block; `gumra.spice` is the top level |
+| `layout/` | the Magic script that draws gumra_array, its extraction script and the finger merge |
 | `rtl/` | the binary-to-thermometer decoder and its d_cosim wrapper |
 | `benches/` | ngspice decks, one a bench, and the bench pins (`supplies.inc`, `clocks.inc`) |
 | `gumra/` | measurements on the bench waveforms (`measure.py`) and the post step of each bench (`post.py`) |
 | `tests/` | pytest tests of the measurements; planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, and the pending list |
-| `doc/` | the design review table and notes on design failures |
+| `signoff/` | the sign-off configurations (`gumra.toml` for the rows, `gumra_array.toml` for the drawn core), the copy of the locked limits, and the pending list |
+| `corners/` | the crossed-corner configuration, run by `make crossed` |
+| `doc/` | the output stage (`output_stage.rst`), the design review table, notes on design failures, and the layout plot |
