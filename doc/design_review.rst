@@ -217,8 +217,10 @@ ff_cold, with ideal vbn and vcg and either ideal or kit-device gate drivers.
      - The same series resistor on vdd lets the driver supply dip to 1.024 V at ss_hot, so the
        switch-gate peak falls by 66 mV and pout to 11.7 dBm.
      - Breaks pout and efficiency
-     - No resistor is placed in series with any vdd decoupling. The vdd decoupling stays
-       undamped, because the ``step`` bench settles within its row with the vcasc snubber alone.
+     - No resistor is placed in series with any vdd decoupling. A vdd snubber beside the driver
+       decoupling was tried at tt and made the settling worse (0.32 against 0.15 LSB), so it was
+       not kept. The ``step`` row still misses at ss_cold and ss_hot (5.6 and 4.7 LSB), where the
+       gate amplitude follows the ringing vdd; it stands in ``signoff/pending``.
      - ``step`` bench at every corner (row ``step_settle``); ``tx`` pout
    * - R3
      - Efficiency at ff_hot stays under 28% even with ideal supplies once real drivers are counted
@@ -231,12 +233,14 @@ ff_cold, with ideal vbn and vcg and either ideal or kit-device gate drivers.
    * - R4
      - After a 0 to 63 step the first cycle peaks at 3.38 V at ff_hot and 3.43 V at ff_cold.
      - Breaks the 3.3 V rating after steps
-     - 1 pF of cap_cmim at the drain and the settled ff_hot peak held lower.
+     - Z(3f0) held at 9 to 10 ohm and the settled ff_hot peak at 3.03 V; the step bench gives
+       3.06 V at ff_hot.
      - ``step`` bench at every corner (row ``step_drain_peak``); ff_cold in the crossed-corner run
    * - R5
      - Z(3f0) is 16.4 to 18.5 ohm over the cap corners, because the trap is inductive at 3f0.
      - Breaks headroom and the rating
-     - The 1 pF at the drain and a 1.4 nH trap loop bring Z(3f0) to 8 to 10 ohm.
+     - A 1.6 nH trap loop (1.5 nH coil and 0.1 nH lead, 0.99 pF) on the drawn array, whose
+       wiring adds about 0.4 pF at the drain, gives 9.1 to 10.3 ohm.
      - ``match`` bench at every corner (row ``match_z3``)
    * - R6
      - With the switch in the middle the pulsed unit current peaks at 2.96 to 3.08 mA at ff
