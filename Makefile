@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl layout test tx crossed clean
+.PHONY: all deps rtl layout plot test tx crossed clean
 
 all: rtl
 
@@ -28,6 +28,10 @@ $(BUILD)/layout/gumra_array.ext.spice: $(BUILD)/layout/gumra_array.gds layout/ex
 	cd $(dir $@) && $(MAGIC) $(CURDIR)/layout/extract.tcl </dev/null >extract.log 2>&1
 	test -s $(dir $@)gumra_flat.spice || { tail -5 $(dir $@)extract.log; exit 1; }
 	$(PYTHON) layout/merge.py $(dir $@)gumra_flat.spice $@
+
+# the committed layout plot
+plot: layout
+	klayout -zz -r layout/snapshot.py -rd gds=$(BUILD)/layout/gumra_array.gds -rd png=doc/gumra_array_layout.png
 
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt

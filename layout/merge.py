@@ -1,13 +1,5 @@
-"""Merge Magic's finger-by-finger extraction of gumra_array into one device per cell and device type.
-
-Usage: python3 layout/merge.py FLAT.spice OUT.spice
-
-Fingers in parallel (same model, w, l and nets, with source and drain taken either way round)
-become one device with M = the number of fingers. as, ad, ps and pd are averaged over the fingers,
-so that M times each is the sum that Magic found. Wiring capacitors are kept as they are.
-Each switch's nodes take the schematic's names, c<k> towards the cascode and s<k> towards the
-current source, so that benches can probe them as in the schematic.
-"""
+# fingers in parallel become one device with m; as, ad, ps and pd are averaged so that m times
+# each is Magic's total, and each switch's nodes take the schematic's names c<k> and s<k>
 
 import re
 import sys

@@ -1,7 +1,4 @@
-"""Picture of the drawn core for doc/gumra_array_layout.png.
-
-klayout -zz -r layout/snapshot.py -rd gds=build/layout/gumra_array.gds -rd png=doc/gumra_array_layout.png
-"""
+# klayout -zz -r layout/snapshot.py -rd gds=build/layout/gumra_array.gds -rd png=doc/gumra_array_layout.png
 
 import pya
 

@@ -54,7 +54,8 @@ run of every landing prints all figures again.
 
 The drawn core alone passes its own configuration, `signoff/gumra_array.toml`: zero DRC errors in
 KLayout's deck (and in Magic's full rules, run by hand), an LVS match in netgen, and its full-scale
-current within 10% of 63 units. The layout is plotted in `doc/gumra_array_layout.png`. At tt the
+current within 10% of 63 units. The layout is plotted in `doc/gumra_array_layout.png`, which
+`make plot` makes from the drawn GDS. At tt the
 drain stays between 0.65 and 2.83 V from 1.8 to 2.2 GHz (bw bench), inside both drain limits.
 
 Limits without a row of the specification are the project's own, from its design review
