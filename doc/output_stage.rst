@@ -34,10 +34,11 @@ from the drain, and vbn no longer sees the current source's gate charge.
      - vbn
 
 The switch sees vdd less the current-source drop (0.11 to 0.20 V), so it is 44 um wide instead of
-32 um to keep the drop at 0.08 V or less at ss_hot. The bias replica is an eighth of a unit in the
-same order, with its switch held on. A 5:16 pmos mirror feeds it 320 uA from the 100 uA iref, and
-its cascode is 20 um in two fingers (a sixth of a unit), because the lower current density offsets
-the threshold drop that the array cascode sees at its higher drain voltage.
+32 um to keep the drop at 0.08 V or less at ss_hot. The bias replica is a quarter of a unit in
+the same order, with its switch held on. A 5:20 pmos mirror feeds it 400 uA from the 100 uA iref,
+so a unit carries 1.6 mA. Its cascode is 40 um in four fingers (a third of a unit), because the
+lower current density offsets the threshold drop that the array cascode sees at its higher drain
+voltage.
 
 Scratch transients of the pulse bench (one weight-8 cell, drain held at vcasc, schematic) gave
 the unit current's I(f0)/Idc as 1.47 before and 1.60 after at tt, ss_hot and ff_hot, with the
@@ -52,8 +53,9 @@ and return in the loop, and a 1.13 pF cap_cmim. At f0 the trap is capacitive (4/
 and the choke resonates the array's drain capacitance (about 5.6 pF with the drawn wiring)
 together with it, so no MIM is added at the drain. An L-match of a series coil and a shunt cap_cmim takes the
 50 ohm load down to about 18 to 20 ohm at the drain, with a 60 pF DC block. Coils are L in series
-with 2 pi 2.0 GHz L / 10. Peak array current stays near 160 mA (2.5 mA a unit from 100 uA of
-iref).
+with 2 pi 2.0 GHz L / 10. The unit current is 1.6 mA, below the first build's 2.54 mA, because
+the total supply power at tt must stay under 110 mW once the drivers are sized for the drawn gate
+load.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +94,9 @@ Pulse path
 ----------
 
 The pulse generator and drivers keep their architecture (NAND of the buffered clocks, one inverter
-onto the pulse net, a latch, NAND and inverter per cell). Their sizes are trimmed so that the unit
-drain current conducts for 25 +- 1% of the period at every corner and equally across the weights,
-with less gate energy a cycle where the trim allows.
+onto the pulse net, a latch, NAND and inverter per cell). Against the drawn gate load the driver's
+output pmos is 16 um a scale unit, its NAND has the en input next to the output, each driver
+carries 7.8 pF of decoupling a unit, and the gate path is scaled by weight plus 0.25. This keeps
+every word change whole at ss_hot, but the cells conduct 22 to 26% of the period at the slow
+corners and 31 to 35% at tt, which is outside 25 +- 1%. A conduction loop is the change that
+would bring every corner to 25%.
