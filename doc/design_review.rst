@@ -274,3 +274,69 @@ ff_cold, with ideal vbn and vcg and either ideal or kit-device gate drivers.
      - The 0.1 nH lead stays in ``gumra_match``; the match is outside the drawn core, so its lead
        must be re-centred on the drawn loop when the match is laid out.
      - ``match`` bench Z(2f0) at every corner; listed in ``signoff/pending`` under ``match_layout``
+
+Review of the conduction loop
+-----------------------------
+
+A loop that servoes the pulse width was planned (``doc/failures/conduction_attempts.rst``,
+attempt 3): a quarter-unit sense cell driven from the pulse net sinks from vctl, a 100 uA leg of
+the bias mirror sources into it, 2 pF integrates the difference, and vctl starves the first clk_q
+inverter. One fresh reader with only the specification and that plan worked it on the schematic
+array at ss_cold, tt and ff_hot in its own decks. The loop was not built, so every row below is
+covered by the run that found it and by the pending conduction rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - L1
+     - A starved start edge can only narrow the pulse. At ss_cold the open loop is already under
+       25%, so vctl pins at vdd and the array conducts 16.8 to 18.6% with a 28 um starving nmos,
+       or not at all with 7 um.
+     - High
+     - Control the end edge instead. A scratch sweep on the extracted array reached 25% at every
+       corner that way, at 95 points a volt at ss_cold.
+     - Open-loop vctl sweeps of the pulse bench (attempt 3)
+   * - L2
+     - The pulsed sense current peaks at 172 uA at ss_cold and 535 to 601 uA at ff_hot against
+       the DC 400 uA, so at ff_hot the closed loop settles with the array at 19.7 to 21.1%.
+     - High
+     - Not built. A sense that follows the width at half height (a unit driver into a unit cell
+       with its drain near vcasc) is still to be found.
+     - Closed-loop pulse bench at ff_hot; rows ``conduction_low`` and ``conduction_high``
+   * - L3
+     - Between 0.8 and 1.2 V the sense current moves by 34 uA/V, a time constant near 59 ns, and
+       at tt the width still drifts from 28.9 to 26.8% at 36 ns after reset release.
+     - High
+     - Not built. A preset of vctl during reset and a faster integrator would be needed, and the
+       transient benches would still have to wait for the loop.
+     - Closed-loop start-up run at tt (385 s of CPU for 36 ns)
+   * - L4
+     - In 40 fixed-seed DC samples the sense cell against its reference leg moves the target
+       width by 0.87 points (one sigma) at ss_cold and 0.62 at ff_hot.
+     - Medium
+     - Not built. The sense current source would need several units of area, placed with the
+       replica.
+     - DC mismatch run at ss_cold and ff_hot
+   * - L5
+     - At ff_hot vctl = 0.5 V gives no pulse, and the settled point (0.62 V) lies 0.1 V above it.
+     - Medium
+     - Not built. A parallel unstarved path bounds the delay, as in the end-edge sweep.
+     - Open-loop vctl sweep at ff_hot
+   * - L6
+     - If the loop is still moving during the stepped transient, the start edge drifts by about
+       10 ps between code 8 and code 63, 3.8 degrees of carrier phase that reads as AM-PM.
+     - Medium
+     - Not built. The stepped codes may only start once vctl has settled.
+     - Calculation from the tt start-up run
+   * - L7
+     - With both clocks stopped high the sense cell pulls vctl to 0 V, so on restart the pulse
+       stays off for about 10 ns while vctl climbs back (calculation only).
+     - Low
+     - Not built. The preset of L3 covers it.
+     - None run

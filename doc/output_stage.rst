@@ -98,5 +98,5 @@ onto the pulse net, a latch, NAND and inverter per cell). Against the drawn gate
 output pmos is 16 um a scale unit, its NAND has the en input next to the output, each driver
 carries 7.8 pF of decoupling a unit, and the gate path is scaled by weight plus 0.25. This keeps
 every word change whole at ss_hot, but the cells conduct 22 to 26% of the period at the slow
-corners and 31 to 35% at tt, which is outside 25 +- 1%. A conduction loop is the change that
-would bring every corner to 25%.
+corners and 31 to 35% at tt, which is outside 25 +- 1%. A conduction loop was planned and
+reviewed but not built (``doc/failures/conduction_attempts.rst``).

@@ -3,7 +3,7 @@
 import pya
 
 # (layer, datatype): shown with the kit's colours; everything else is hidden
-SHOWN = {(1, 0), (5, 0), (44, 0), (30, 0), (50, 0), (134, 0), (30, 25), (50, 25), (134, 25)}
+SHOWN = {(1, 0), (5, 0), (44, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0), (30, 25), (50, 25), (67, 25), (126, 25), (134, 25)}
 PDK = "/opt/pdk/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 view = pya.LayoutView()

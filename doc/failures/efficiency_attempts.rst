@@ -205,9 +205,10 @@ drain to its limits and the total power to 110 mW. Meeting efficiency and pout t
 24 to 26% at every corner, which the sizing of the present open-loop pulse path has not reached
 (``doc/failures/pulse_slow_corners.rst``, ``doc/failures/pulse_corner_trim.rst``), and about 30%
 less switch-gate energy, which the switch-drop row (0.08 V at ss_hot) forbids with the switch
-between the cascode and the current source. A conduction loop that servoes the pulse width to 25%
-is the next change of architecture that can close these rows. Until then efficiency and pout stay
-in ``signoff/pending`` with these figures.
+between the cascode and the current source. A conduction loop that servoes the pulse width was
+planned and reviewed, and was not built, because its sense did not follow the width at half height
+and it would not settle within the benches' first words (``conduction_attempts.rst``). Efficiency
+and pout stay in ``signoff/pending`` with these figures.
 
 A high-pass L-match (series MIM, shunt coil) was also computed. It holds the drain load within
 0.1 ohm over the MIM corners, against 14.3 to 17.8 ohm for the low-pass L-match, and loses about
