@@ -9,16 +9,16 @@ gumra pulse generator and drivers into their cells
 * pulse generator and drivers on their own vdd branch, so their power can be read
 vmdd vdd vdd_chain 0
 xpulse clk_i clk_q vdd_chain pulse vdd_chain vss gumra_pulse
-xd0 pulse vdd_chain g0 vdd_chain vss gumra_drv weight=1
-xd1 pulse vdd_chain g1 vdd_chain vss gumra_drv weight=2
-xd2 pulse vdd_chain g2 vdd_chain vss gumra_drv weight=4
-xd3 pulse vdd_chain g3 vdd_chain vss gumra_drv weight=8
-xd4 pulse vdd_chain g4 vdd_chain vss gumra_drv weight=8
-xd5 pulse vdd_chain g5 vdd_chain vss gumra_drv weight=8
-xd6 pulse vdd_chain g6 vdd_chain vss gumra_drv weight=8
-xd7 pulse vdd_chain g7 vdd_chain vss gumra_drv weight=8
-xd8 pulse vdd_chain g8 vdd_chain vss gumra_drv weight=8
-xd9 pulse vdd_chain g9 vdd_chain vss gumra_drv weight=8
+xd0 pulse vdd_chain vdd_chain g0 vdd_chain vss gumra_drv weight=1
+xd1 pulse vdd_chain vdd_chain g1 vdd_chain vss gumra_drv weight=2
+xd2 pulse vdd_chain vdd_chain g2 vdd_chain vss gumra_drv weight=4
+xd3 pulse vdd_chain vdd_chain g3 vdd_chain vss gumra_drv weight=8
+xd4 pulse vdd_chain vdd_chain g4 vdd_chain vss gumra_drv weight=8
+xd5 pulse vdd_chain vdd_chain g5 vdd_chain vss gumra_drv weight=8
+xd6 pulse vdd_chain vdd_chain g6 vdd_chain vss gumra_drv weight=8
+xd7 pulse vdd_chain vdd_chain g7 vdd_chain vss gumra_drv weight=8
+xd8 pulse vdd_chain vdd_chain g8 vdd_chain vss gumra_drv weight=8
+xd9 pulse vdd_chain vdd_chain g9 vdd_chain vss gumra_drv weight=8
 
 * one array per measured weight with only that cell driven; the six other
 * weight-8 drivers share a fifth array

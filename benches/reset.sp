@@ -29,16 +29,16 @@ rcode code_src code 100
 xdec clk_w rst_n code code code code code code
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 vdd vss gumra_dec_cosim
 xpulse clk_i clk_q rst_n pulse vdd vss gumra_pulse
-xd0 pulse en0 g0 vdd vss gumra_drv weight=1
-xd1 pulse en1 g1 vdd vss gumra_drv weight=2
-xd2 pulse en2 g2 vdd vss gumra_drv weight=4
-xd3 pulse en3 g3 vdd vss gumra_drv weight=8
-xd4 pulse en4 g4 vdd vss gumra_drv weight=8
-xd5 pulse en5 g5 vdd vss gumra_drv weight=8
-xd6 pulse en6 g6 vdd vss gumra_drv weight=8
-xd7 pulse en7 g7 vdd vss gumra_drv weight=8
-xd8 pulse en8 g8 vdd vss gumra_drv weight=8
-xd9 pulse en9 g9 vdd vss gumra_drv weight=8
+xd0 pulse en0 rst_n g0 vdd vss gumra_drv weight=1
+xd1 pulse en1 rst_n g1 vdd vss gumra_drv weight=2
+xd2 pulse en2 rst_n g2 vdd vss gumra_drv weight=4
+xd3 pulse en3 rst_n g3 vdd vss gumra_drv weight=8
+xd4 pulse en4 rst_n g4 vdd vss gumra_drv weight=8
+xd5 pulse en5 rst_n g5 vdd vss gumra_drv weight=8
+xd6 pulse en6 rst_n g6 vdd vss gumra_drv weight=8
+xd7 pulse en7 rst_n g7 vdd vss gumra_drv weight=8
+xd8 pulse en8 rst_n g8 vdd vss gumra_drv weight=8
+xd9 pulse en9 rst_n g9 vdd vss gumra_drv weight=8
 xbias iref vbn vcg vdd vcasc vss gumra_bias
 xarray drain g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 vbn vcg vss gumra_array
 
@@ -50,16 +50,16 @@ rpclkq pclk_src pclk_q 100
 vprst prst_src 0 0
 rprst prst_src prst_n 100
 xppulse pclk_i pclk_q prst_n ppulse vdd vss gumra_pulse
-xp0 ppulse vss pg0 vdd vss gumra_drv weight=1
-xp1 ppulse vss pg1 vdd vss gumra_drv weight=2
-xp2 ppulse vss pg2 vdd vss gumra_drv weight=4
-xp3 ppulse vss pg3 vdd vss gumra_drv weight=8
-xp4 ppulse vss pg4 vdd vss gumra_drv weight=8
-xp5 ppulse vss pg5 vdd vss gumra_drv weight=8
-xp6 ppulse vss pg6 vdd vss gumra_drv weight=8
-xp7 ppulse vss pg7 vdd vss gumra_drv weight=8
-xp8 ppulse vss pg8 vdd vss gumra_drv weight=8
-xp9 ppulse vss pg9 vdd vss gumra_drv weight=8
+xp0 ppulse vss prst_n pg0 vdd vss gumra_drv weight=1
+xp1 ppulse vss prst_n pg1 vdd vss gumra_drv weight=2
+xp2 ppulse vss prst_n pg2 vdd vss gumra_drv weight=4
+xp3 ppulse vss prst_n pg3 vdd vss gumra_drv weight=8
+xp4 ppulse vss prst_n pg4 vdd vss gumra_drv weight=8
+xp5 ppulse vss prst_n pg5 vdd vss gumra_drv weight=8
+xp6 ppulse vss prst_n pg6 vdd vss gumra_drv weight=8
+xp7 ppulse vss prst_n pg7 vdd vss gumra_drv weight=8
+xp8 ppulse vss prst_n pg8 vdd vss gumra_drv weight=8
+xp9 ppulse vss prst_n pg9 vdd vss gumra_drv weight=8
 iiref2 vdd_src piref 100u
 riref2 vdd_src piref 1meg
 xpbias piref pvbn pvcg vdd vcasc vss gumra_bias

@@ -6,9 +6,10 @@ gumra full-scale word steps
 
 xdut vdd vcasc vss clk_i clk_q clk_w rst_n code0 code1 code2 code3 code4 code5 iref rfout gumra
 
-* code 0 for one word after reset, 63 for four words, then 0 for three words
-* pins move 100 ps after a clk_w rising edge
-.param tword={8/f0} tset={tw_phase+100p} tup={tset+3*tword} tdown={tup+4*tword} tstop={tdown+3*tword+1n}
+* code 0 for four words after reset, 63 for four words, then 0 for three words
+* pins move 100 ps after a clk_w rising edge; the bleeders turn on at reset release, and vdd
+* rings for about 10 ns from it, so the step waits until that has settled
+.param tword={8/f0} tset={tw_phase+100p} tup={tset+6*tword} tdown={tup+4*tword} tstop={tdown+3*tword+1n}
 vcode code_src 0 pwl(0 0 {tup} 0 {tup+50p} {vdd} {tdown} {vdd} {tdown+50p} 0)
 rcode0 code_src code0 1k
 rcode1 code_src code1 1k

@@ -1,4 +1,5 @@
-* the deck defines ripple_vpp
+* the deck defines ripple_vpp; iref_dc is the bench reference current, swept with --at
+.param iref_dc=100u
 
 * supplies through bond wires
 vvdd vdd_src 0 {vdd}
@@ -16,7 +17,7 @@ rbw_vss vss_bw 0 0.025
 cpad_vss vss 0 2p
 
 * reference current with a finite output resistance
-iiref vdd_src iref 100u
+iiref vdd_src iref {iref_dc}
 riref vdd_src iref 1meg
 
 * load

@@ -53,3 +53,32 @@ are the ones that already miss at the locked corners (conduction, the unit's I(f
 settling at the slow transistors, match loss), so no new row was added. The DNL row without
 mismatch reads 0.0 LSB, because every unit of a cell shares one device and the mismatch runs stay
 at the locked corners.
+
+After the bleeders were added to the drivers (``doc/failures/supply_ringing.rst``), the step bench
+alone was run again at the five crossings on the built version (bleeder off in reset, four words
+of code 0 before the step) with ``signoff sim corners/crossed.toml step --corner C``. Settling
+error, drain minimum and peak:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step settling (LSB)
+     - Step drain min / peak (V)
+   * - ss_cold_high
+     - 0.19
+     - 0.662 / 2.97
+   * - ff_hot_low
+     - 0.26
+     - 0.493 / 2.60
+   * - ff_cold
+     - 0.31
+     - 0.663 / 3.09
+   * - ss_hot_bcs
+     - 0.11
+     - 0.583 / 2.47
+   * - ff_hot_wcs
+     - 0.19
+     - 0.674 / 3.02
+
+Step settling now holds at every crossing. The other benches were not run again.

@@ -340,3 +340,61 @@ covered by the run that found it and by the pending conduction rows.
      - Low
      - Not built. The preset of L3 covers it.
      - None run
+
+Review of the driver bleeders
+-----------------------------
+
+The bleeder and damper in each driver (``doc/failures/supply_ringing.rst``) were read by one fresh
+reader with only the specification and a short plan of the change, who ran the step, tx, word and
+reset benches on the extracted array at the locked and crossed corners, with the reference current
+and the bleeder resistor moved in scratch copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - D1
+     - With iref 10% high the step settles to 0.64 LSB at ss_cold and 0.65 LSB at ss_hot, because
+       part of the disturbance that the bleeder offsets is the array's own current step, which
+       scales with iref while the bleeder current does not. At nominal iref the margin was
+       0.007 LSB.
+     - High
+     - The bleeder resistor is 7.2 um long instead of 8 um (about 10% more current). The benches'
+       reference current is now the parameter ``iref_dc``.
+     - ``step`` at every corner; ``signoff sim signoff/gumra.toml step --corner ss_cold --at
+       iref_dc=90u,110u`` gave 0.07 and 0.42 LSB
+   * - D2
+     - In reset every enable is low, so every bleeder conducts: vdd takes 41.5 mW at tt in reset
+       against 3.1 mW without the bleeders.
+     - High
+     - Each bleeder has a second nmos in series, gated by rst_n. Its turn-on at reset release
+       rings vdd for about 10 ns, so the step bench holds code 0 for four words after reset
+       before the step.
+     - ``step`` at every corner and at the crossed corners
+   * - D3
+     - Because the bleeders draw more than the drivers' own change, vdd power rises as the code
+       falls (44.6 mW at code 8 against 32.6 mW at code 63 at tt), and efficiency at code 8 falls
+       from 1.9 to 0.6%. With the built bleeder (D1, D2) vdd takes 48.4 mW at code 8 and 32.5 mW
+       at code 63.
+     - Medium
+     - Kept, because no damping of the supply reaches the settling row. ``tx`` prints vdd power at
+       each stepped code, and the back-off cost is stated with the results.
+     - ``tx`` (figures ``pvdd_c8_mw`` to ``pvdd_c63_mw``)
+   * - D4
+     - The step bench runs at reltol 1e-3, and at ss_cold the figure moves from 0.493 to 0.432 LSB
+       at 1e-4, nine times the margin it then had.
+     - Low
+     - Kept at 1e-3 for run time, because the margin is now above 0.2 LSB at every locked corner,
+       more than three times that error.
+     - ``step`` at every corner
+   * - D5
+     - The efficiency figure in ``signoff/pending`` (21.5% at tt) did not match a fresh run
+       (21.2% without the change, 21.0% with it).
+     - Low
+     - The pending figures are restated from the whole run.
+     - Whole ``signoff run``

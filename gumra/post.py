@@ -68,6 +68,7 @@ def tx(folder):
         amplitudes.append(abs(rf))
         phases.append(phase)
         emit(f"pout_c{code}_dbm", m.power_dbm(abs(rf)))
+        emit(f"pvdd_c{code}_mw", 1e3 * m.mean_power(t, table["vvdd"], table["ivdd"], start, stop, WINDOW_CYCLES))
 
     start, stop = windows[-1]
     cycles = WINDOW_CYCLES

@@ -13,18 +13,18 @@ xdec clk_w rst_n code0 code1 code2 code3 code4 code5
 xpulse clk_i clk_q rst_n pulse vdd vss gumra_pulse
 
 * binary cells
-xdrv0 pulse en0 g0 vdd vss gumra_drv weight=1
-xdrv1 pulse en1 g1 vdd vss gumra_drv weight=2
-xdrv2 pulse en2 g2 vdd vss gumra_drv weight=4
+xdrv0 pulse en0 rst_n g0 vdd vss gumra_drv weight=1
+xdrv1 pulse en1 rst_n g1 vdd vss gumra_drv weight=2
+xdrv2 pulse en2 rst_n g2 vdd vss gumra_drv weight=4
 
 * thermometer cells
-xdrv3 pulse en3 g3 vdd vss gumra_drv weight=8
-xdrv4 pulse en4 g4 vdd vss gumra_drv weight=8
-xdrv5 pulse en5 g5 vdd vss gumra_drv weight=8
-xdrv6 pulse en6 g6 vdd vss gumra_drv weight=8
-xdrv7 pulse en7 g7 vdd vss gumra_drv weight=8
-xdrv8 pulse en8 g8 vdd vss gumra_drv weight=8
-xdrv9 pulse en9 g9 vdd vss gumra_drv weight=8
+xdrv3 pulse en3 rst_n g3 vdd vss gumra_drv weight=8
+xdrv4 pulse en4 rst_n g4 vdd vss gumra_drv weight=8
+xdrv5 pulse en5 rst_n g5 vdd vss gumra_drv weight=8
+xdrv6 pulse en6 rst_n g6 vdd vss gumra_drv weight=8
+xdrv7 pulse en7 rst_n g7 vdd vss gumra_drv weight=8
+xdrv8 pulse en8 rst_n g8 vdd vss gumra_drv weight=8
+xdrv9 pulse en9 rst_n g9 vdd vss gumra_drv weight=8
 
 xbias iref vbn vcg vdd vcasc vss gumra_bias
 xarray drain g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 vbn vcg vss gumra_array

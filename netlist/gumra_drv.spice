@@ -1,6 +1,6 @@
 * mos junction areas are left at 0, so the models compute as, ad, ps and pd
 
-.subckt gumra_drv pulse en g vdd vss weight=1
+.subckt gumra_drv pulse en rst_n g vdd vss weight=1
 
 * the drawn switch-gate wire is about 8 fF a unit plus a few fF, so the gate path
 * is scaled by weight plus 0.25 (set on the extracted array's drain current) to give
@@ -49,5 +49,19 @@ xpo g gate_b vdd vdd sg13_lv_pmos w={16e-6*scale} l=0.13u ng={4*weight}
 * decoupling, 7.8 pF a unit against the 1 nH vdd bond wire, because a word step that
 * turns on most cells pulls vdd down while the first gate pulses rise
 xdec vdd vss cap_cmim w=36u l=36u m={4*weight}
+
+* bleeder, on while the cell is off, so that a word step hardly changes the vdd current
+* it draws more than the drivers' own change, because the array's current step through the
+* vss bond wire also pulls vdd down against vss; about 36 mA at code 0 at tt
+xnq q_b q vss vss sg13_lv_nmos w={0.5e-6*weight} l=0.13u
+xpq q_b q vdd vdd sg13_lv_pmos w={1e-6*weight} l=0.13u
+* off in reset, where every enable is low
+xnbl bleed q_b bleed_off vss sg13_lv_nmos w={8e-6*weight} l=0.13u ng={2*weight}
+xnbr bleed_off rst_n vss vss sg13_lv_nmos w={8e-6*weight} l=0.13u ng={2*weight}
+xrbl vdd bleed vss rppd w=1u l=7.2u m={weight}
+
+* damper, 7.8 pF a unit through about 100 ohm a unit
+xcdamp vdd damp cap_cmim w=36u l=36u m={4*weight}
+xrdamp damp vss vss rppd w=2u l=0.5u m={weight}
 
 .ends gumra_drv

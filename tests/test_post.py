@@ -65,6 +65,18 @@ def test_tx_figures(tmp_path, capsys):
     assert values["drain_peak_v"] == pytest.approx(2.8, abs=0.01)
 
 
+def test_tx_vdd_power_per_code(tmp_path, capsys):
+    columns = stepped_record(lambda c: 0.025 * c, lambda c: 0.0)
+    code = sum(((columns[f"code{k}"] > 0.6).astype(int) << k) for k in range(6))
+    columns["ivdd"] = -(0.005 + 1e-4 * code)
+    write(tmp_path / "tx.dat", columns)
+    assert post.main(["post", "tx", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["pvdd_c8_mw"] == pytest.approx(1.2 * 5.8, rel=1e-3)
+    assert values["pvdd_c63_mw"] == pytest.approx(1.2 * 11.3, rel=1e-3)
+    assert values["pvdd_mw"] == pytest.approx(values["pvdd_c63_mw"], rel=1e-6)
+
+
 def test_tx_dead_cells(tmp_path, capsys):
     write(tmp_path / "tx.dat", stepped_record(lambda c: 0.025 * min(c, 56), lambda c: 0.0))
     assert post.main(["post", "tx", str(tmp_path)]) == 0

@@ -12,7 +12,7 @@ rating.
  clk_i, clk_q --> gumra_pulse --pulse--+
      rst_n ----------'                 v
  code[5:0] --> gumra_dec --en[9:0]--> gumra_drv x10 --g[9:0]--> gumra_array --drain--> gumra_match --> rfout, 50 ohm
- clk_w, rst_n -'                                                 ^      ^                 ^
+ clk_w, rst_n -'                       ^ rst_n (bleeders)        ^      ^                 ^
                                   iref --> gumra_bias --vbn, vcg-'      vss          vcasc (choke)
 ```
 
@@ -68,14 +68,17 @@ The sign-off run ends in SIGNOFF OPEN: every item that fails stands in `signoff/
 worst value, and nothing is signed off.
 
 The whole circuit works at every corner on the extracted array, and DNL, AM-PM, ripple, headroom,
-drain peak, total power at tt, word changes, reset and the full-scale spread meet their limits.
-Output power and efficiency miss. The output stage now has the switch between cascode and current
-source and a 2f0 trap (`doc/output_stage.rst`), and three recorded attempts
-(`doc/failures/efficiency_attempts.rst`) show that the open-loop pulse path is the limit: the
-cells conduct 22% of the period at the slow corners and 31% at tt, so one load and one unit current
-cannot give 13 dBm at ss_hot while holding total power at tt and the drain limits. The step
-settling misses at the slow corners, where the gate amplitude follows the ringing vdd. The model,
-the decoder's own bench and flow, and the datasheet are not built yet.
+drain peak, total power at tt, word changes, reset, the full-scale spread and the settling after a
+full-scale word step meet their limits. Output power, efficiency and the conduction rows miss, each
+after three recorded attempts (`doc/failures/efficiency_attempts.rst`,
+`doc/failures/conduction_attempts.rst`). The open-loop pulse path conducts 22% of the period at the
+slow corners and 31% at tt, so one load and one unit current cannot give 13 dBm at ss_hot while
+holding total power at tt and the drain limits. A conduction loop was planned and reviewed
+(`doc/design_review.rst`) but not built. The settling after a word step rests on a bleeder in each
+driver that holds the vdd current nearly constant, so vdd power at low codes is higher than at
+code 63 (`doc/failures/supply_ringing.rst`), and the first word change should come at least 10 ns
+after reset release. The model, the decoder's own bench and flow, and the datasheet are not built
+yet.
 
 ## Running it
 
