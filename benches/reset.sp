@@ -73,7 +73,8 @@ vmrun drain_src drain 0
 vmpower drain_src pdrain 0
 
 * the cascode sources charge slowly once the switches open, so the off current is read 9 ns after reset
-.tran 2p 14.1n
+* the step is held to 1 ps, because at ss_hot the solver stalled at the clk_w edge at 7.165 ns
+.tran 2p 14.1n 0 1p
 
 .control
 save i(vmrun) i(vmpower)

@@ -6,9 +6,10 @@ gumra word steps through the driver latches
 
 xdut vdd vcasc vss clk_i clk_q clk_w rst_n code0 code1 code2 code3 code4 code5 iref rfout gumra
 
-* codes 7, 8, 55, 56, 63 and 0, two word periods each from the first clk_w
-* edge after reset; the pins move halfway between clk_w edges
-.param tword={8/f0} tmove={tw_phase+1.5*tword} tstop={tw_phase+14*tword+1n}
+* code 7 until 22 ns after reset release, then 8, 55, 56, 63 and 0 for two word periods
+* each; the first change waits for vdd to settle from the bleeders turning on at reset
+* release, and the pins move halfway between clk_w edges
+.param tword={8/f0} tmove={tw_phase+5.5*tword} tstop={tw_phase+18*tword+1n}
 .param t8={tmove+2*tword} t55={tmove+4*tword} t56={tmove+6*tword} t63={tmove+8*tword} t0={tmove+10*tword}
 vcode0 code0_src 0 pwl(0 {vdd} {t8} {vdd} {t8+50p} 0 {t55} 0 {t55+50p} {vdd} {t56} {vdd} {t56+50p} 0 {t63} 0 {t63+50p} {vdd} {t0} {vdd} {t0+50p} 0)
 vcode1 code1_src 0 pwl(0 {vdd} {t8} {vdd} {t8+50p} 0 {t55} 0 {t55+50p} {vdd} {t56} {vdd} {t56+50p} 0 {t63} 0 {t63+50p} {vdd} {t0} {vdd} {t0+50p} 0)

@@ -55,8 +55,8 @@ mismatch reads 0.0 LSB, because every unit of a cell shares one device and the m
 at the locked corners.
 
 After the bleeders were added to the drivers (``doc/failures/supply_ringing.rst``), the step bench
-alone was run again at the five crossings on the built version (bleeder off in reset, four words
-of code 0 before the step) with ``signoff sim corners/crossed.toml step --corner C``. Settling
+alone was run again at the five crossings with the bleeder off in reset by an nmos in series and
+four words of code 0 before the step (the built bleeder is switched by a nor with rst_n instead) with ``signoff sim corners/crossed.toml step --corner C``. Settling
 error, drain minimum and peak:
 
 .. list-table::

@@ -372,10 +372,12 @@ and the bleeder resistor moved in scratch copies.
      - In reset every enable is low, so every bleeder conducts: vdd takes 41.5 mW at tt in reset
        against 3.1 mW without the bleeders.
      - High
-     - Each bleeder has a second nmos in series, gated by rst_n. Its turn-on at reset release
-       rings vdd for about 10 ns, so the step bench holds code 0 for four words after reset
-       before the step.
-     - ``step`` at every corner and at the crossed corners
+     - Each bleeder is switched by a nor of the latched enable and the inverted rst_n, so it is
+       off in reset. Its turn-on at reset release rings vdd for about 10 ns, so the step bench
+       holds code 0 for four words after reset and the word bench holds code 7 until 22 ns
+       after reset release. With the first change 6 ns after release the word bench counted 2
+       to 3 runts at ss_hot and 1 at ff_hot.
+     - ``step`` at every corner and at the crossed corners; ``word`` at ss_hot and ff_hot
    * - D3
      - Because the bleeders draw more than the drivers' own change, vdd power rises as the code
        falls (44.6 mW at code 8 against 32.6 mW at code 63 at tt), and efficiency at code 8 falls

@@ -92,7 +92,7 @@ drivers' supply through every gate edge.
 
 At the slow corners the switch gates do not reach vdd within the pulse, so the carrier follows vdd
 at about 0.37 LSB a millivolt. Each driver therefore carries a bleeder, an rppd of about 1.9 kohm
-a unit from vdd in series with two nmos, which conducts while the cell's latched enable is low and
+a unit from vdd in series with an nmos, which conducts while the cell's latched enable is low and
 rst_n is high, so that the vdd current hardly changes when the word steps. A damper of 7.8 pF a
 unit through about 100 ohm sits beside the plain decoupling. The bleeders are off at code 63 and in
 reset, and draw about 36 mA at code 0 at tt. Their turn-on at reset release rings vdd for about

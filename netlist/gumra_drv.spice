@@ -50,14 +50,20 @@ xpo g gate_b vdd vdd sg13_lv_pmos w={16e-6*scale} l=0.13u ng={4*weight}
 * turns on most cells pulls vdd down while the first gate pulses rise
 xdec vdd vss cap_cmim w=36u l=36u m={4*weight}
 
-* bleeder, on while the cell is off, so that a word step hardly changes the vdd current
-* it draws more than the drivers' own change, because the array's current step through the
-* vss bond wire also pulls vdd down against vss; about 36 mA at code 0 at tt
-xnq q_b q vss vss sg13_lv_nmos w={0.5e-6*weight} l=0.13u
-xpq q_b q vdd vdd sg13_lv_pmos w={1e-6*weight} l=0.13u
-* off in reset, where every enable is low
-xnbl bleed q_b bleed_off vss sg13_lv_nmos w={8e-6*weight} l=0.13u ng={2*weight}
-xnbr bleed_off rst_n vss vss sg13_lv_nmos w={8e-6*weight} l=0.13u ng={2*weight}
+* bleeder, on while the cell is off and rst_n is high, so that a word step hardly changes
+* the vdd current; it draws more than the drivers' own change, because the array's current
+* step through the vss bond wire also pulls vdd down against vss (about 36 mA at code 0 at tt)
+* rst_n keeps it off in reset, where every enable is low
+
+* nor of q and the inverted rst_n
+xnr rst_b rst_n vss vss sg13_lv_nmos w=0.5u l=0.13u
+xpr rst_b rst_n vdd vdd sg13_lv_pmos w=1u l=0.13u
+xnq bleed_on q vss vss sg13_lv_nmos w={0.5e-6*weight} l=0.13u
+xnqr bleed_on rst_b vss vss sg13_lv_nmos w={0.5e-6*weight} l=0.13u
+xpq bleed_q q vdd vdd sg13_lv_pmos w={2e-6*weight} l=0.13u
+xpqr bleed_on rst_b bleed_q vdd sg13_lv_pmos w={2e-6*weight} l=0.13u
+
+xnbl bleed bleed_on vss vss sg13_lv_nmos w={4e-6*weight} l=0.13u ng={weight}
 xrbl vdd bleed vss rppd w=1u l=7.2u m={weight}
 
 * damper, 7.8 pF a unit through about 100 ohm a unit

@@ -68,24 +68,30 @@ C`` with the variant in ``gumra_drv`` (extracted array):
      - 0.20 / 0.66 / 2.42
      - 0.26 / 0.63 / 2.79
      - 0.28 / 0.70 / 3.05
-   * - the same, bleeder off in reset (built)
+   * - the same, off in reset by an nmos in series, four words before the step
      - 0.25 / 0.64 / 2.46
      - 0.23 / 0.66 / 2.41
      - 0.24 / 0.63 / 2.79
      - 0.28 / 0.69 / 3.05
+   * - the same, switched by a nor with rst_n (built)
+     - 0.18 / 0.65 / 2.46
+     - 0.25 / 0.68 / 2.42
+     - 0.26 / 0.63 / 2.79
+     - 0.29 / 0.70 / 3.05
 
 A bleeder switched from en instead of the latched enable turned on about a third of a cycle early
 and gave 4.13 LSB at ss_cold. The bleeder draws more than the drivers' own change of current,
 because it also offsets the sag from the vss bond wire, which scales with the array current. With
 the 27 mA bleeder a 10% higher iref gave 0.64 LSB at ss_cold, so the bleeder was raised by about
 10% (rppd 7.2 um long). The benches' reference current is the parameter ``iref_dc``, and
-``signoff sim signoff/gumra.toml step --corner ss_cold --at iref_dc=90u,110u`` on the built
-version gave 0.07 and 0.42 LSB.
+``signoff sim signoff/gumra.toml step --corner ss_cold --at iref_dc=90u,110u`` gave 0.07 and
+0.42 LSB with the bleeder off in reset by an nmos in series (not run again on the built one).
 
-In reset every enable is low, and the bleeders took 41.5 mW of vdd at tt, so each bleeder now has
-a second nmos in series, gated by rst_n. Their turn-on at reset release rings vdd for about 10 ns,
-and the step bench holds code 0 for four words after reset before the step; with one word the
-figure was 0.53 LSB at ss_cold. At code 63 every bleeder is off. At code 8 ``tx`` at tt gives
+In reset every enable is low, and the bleeders took 41.5 mW of vdd at tt, so each bleeder is now
+switched by a nor of the latched enable and the inverted rst_n. Their turn-on at reset release
+rings vdd for about 10 ns. The step bench holds code 0 for four words after reset before the step
+(with one word the figure was 0.53 LSB at ss_cold), and the word bench holds code 7 until 22 ns
+after reset release (with 6 ns it counted up to 3 runts at ss_hot). At code 63 every bleeder is off. At code 8 ``tx`` at tt gives
 48.4 mW of vdd against 32.5 mW at code 63, which the amplifier spends in back-off. ``tx`` at tt
 gave 105.3 mW in all against 104.6 mW without the change, and AM-PM 3.8 degrees.
 
