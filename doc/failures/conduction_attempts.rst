@@ -106,8 +106,10 @@ at ff_hot) lies outside anything a shared loop can set.
 Where the rows stand
 --------------------
 
-The best figures are those of attempt 2, which is built: ``conduction_low`` 21.95% (ss_cold),
-``conduction_high`` 34.97% (tt) and ``conduction_match`` 6.2% at best (ss_cold) and 17.5% at
-worst (ff_hot). The three attempts show that no open-loop sizing holds 25 +- 1% over the corners,
+Attempt 2 is built. With the bleeders and dampers added to the drivers later
+(``supply_ringing.rst``), the CI run of commit aa98d69 gave 31.4 to 35.0% at tt, 23.6 to 25.5% at
+ss_cold, 24.3 to 29.1% at ss_hot and 27.4 to 32.5% at ff_hot, so the best figures are
+``conduction_low`` 23.58% (ss_cold), ``conduction_high`` 34.97% (tt) and ``conduction_match``
+7.9% at best (ss_cold) and 18.6% at worst (ss_hot). The three attempts show that no open-loop sizing holds 25 +- 1% over the corners,
 and that a loop needs a sense that follows the width at half height and settles within the first
 words after reset, which none of the attempts has found. The rows stay in ``signoff/pending``.

@@ -20,33 +20,32 @@ rating.
 
 The transistor figures below are from the extracted array: gumra_array drawn in Magic, extracted
 with capacitance only and merged to 33 devices (`make layout`), inside the schematic of every other
-block. They come from one whole `signoff run signoff/gumra.toml` on commit c2ad8aa with fixed
-seeds, and each row names its bench (deck in `benches/`). Power, efficiency and the drain voltages
-are at code 63. The next commit, 5a36ef4, changed only the bias replica (a quarter of a unit at
-400 uA instead of an eighth at 200 uA, for the same unit current), and the full-scale spread
-marked with an asterisk is from `signoff sim signoff/gumra.toml dnl --samples 30` on it. The CI
-run of every landing prints all figures again.
+block. They come from the CI run of commit aa98d69 (one whole `signoff run signoff/gumra.toml`
+with fixed seeds), and each row names its bench (deck in `benches/`). Power, efficiency and the
+drain voltages are at code 63 unless a row says otherwise. The CI run of every landing prints all
+figures again.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
 | Rising steps over codes 8 to 63 | at least 7 | 7 | 7 | 7 | 7 | tx |
-| Output power (dBm) | at least 13 | 13.52 | 11.34 | 10.84 | 14.06 | tx |
-| Efficiency, all supplies (%) | at least 28 | 21.5 | 18.2 | 16.6 | 20.9 | tx |
-| Total supply power (mW) | at most 110 at tt | 104.9 | 74.8 | 72.9 | 122.2 | tx |
-| vdd / vcasc power (mW) | | 31.6 / 73.3 | 22.9 / 52.0 | 22.5 / 50.5 | 41.4 / 80.8 | tx |
-| AM-PM, codes 8 to 63 (deg) | at most 12 | 4.99 | 10.50 | 8.80 | 3.10 | tx |
-| Drain minimum while conducting (V) | at least 0.48 | 0.737 | 0.741 | 0.785 | 0.763 | tx |
-| Drain peak (V) | at most 3.3 | 2.75 | 2.42 | 2.38 | 3.03 | tx |
-| Settling after a 0 to 63 or 63 to 0 step (LSB) | at most 0.5 | 0.07 | 5.63 | 4.74 | 0.25 | step |
-| Drain minimum / peak after the step (V) | 0.48 / 3.3 | 0.661 / 2.80 | 0.674 / 2.44 | 0.735 / 2.40 | 0.699 / 3.06 | step |
-| Ripple sideband (dBc) | at most -40 | -49.8 | -46.5 | -46.7 | -51.2 | ripple |
-| Worst DNL over 30 samples (LSB) | at most 0.5 | 0.368 | 0.427 | 0.284 | 0.263 | dnl |
-| Full-scale spread, 1 sigma / mean | at most 0.03 | 0.024* | 0.027* | | | dnl |
-| Conduction, lowest to highest weight (%) | 24 to 26 | 31.3 to 34.9 | 21.9 to 23.4 | 22.8 to 25.6 | 27.3 to 32.4 | pulse |
-| Unit I(f0)/Idc, lowest weight | at least 1.7 | 1.38 | 1.43 | 1.37 | 1.39 | pulse |
+| Output power (dBm) | at least 13 | 13.46 | 11.25 | 10.75 | 14.01 | tx |
+| Efficiency, all supplies (%) | at least 28 | 21.0 | 17.9 | 16.3 | 20.5 | tx |
+| Total supply power (mW) | at most 110 at tt | 105.6 | 74.7 | 72.9 | 122.9 | tx |
+| vdd / vcasc power (mW) | | 32.6 / 73.0 | 23.5 / 51.3 | 23.0 / 49.9 | 42.3 / 80.6 | tx |
+| vdd power at code 8 (mW) | | 49.3 | 35.4 | 34.5 | 65.9 | tx |
+| AM-PM, codes 8 to 63 (deg) | at most 12 | 3.78 | 7.47 | 6.26 | 2.49 | tx |
+| Drain minimum while conducting (V) | at least 0.48 | 0.746 | 0.749 | 0.792 | 0.772 | tx |
+| Drain peak (V) | at most 3.3 | 2.74 | 2.42 | 2.38 | 3.02 | tx |
+| Settling after a 0 to 63 or 63 to 0 step (LSB) | at most 0.5 | 0.26 | 0.18 | 0.25 | 0.29 | step |
+| Drain minimum / peak after the step (V) | 0.48 / 3.3 | 0.631 / 2.79 | 0.649 / 2.46 | 0.676 / 2.42 | 0.699 / 3.05 | step |
+| Ripple sideband (dBc) | at most -40 | -49.8 | -46.9 | -47.0 | -51.2 | ripple |
+| Worst DNL over 30 samples (LSB) | at most 0.5 | 0.367 | 0.426 | 0.283 | 0.263 | dnl |
+| Full-scale spread, 1 sigma / mean | at most 0.03 | 0.024 | 0.027 | 0.020 | 0.020 | dnl |
+| Conduction, lowest to highest weight (%) | 24 to 26 | 31.4 to 35.0 | 23.6 to 25.5 | 24.3 to 29.1 | 27.4 to 32.5 | pulse |
+| Unit I(f0)/Idc, lowest weight | at least 1.7 | 1.38 | 1.44 | 1.37 | 1.39 | pulse |
 | Drain load at 2.0 GHz (ohm) | | 17.9 - j0.8 | 16.4 - j1.2 | 16.3 - j1.2 | 19.5 + j0.3 | match |
 | Drain impedance at 2f0 / 3f0 (ohm) | 3f0 at most 15 | 1.9 / 9.6 | 5.0 / 9.1 | 5.0 / 9.2 | 3.8 / 10.3 | match |
-| Match and choke loss (dB) | at most 1.2 | 1.267 | 1.267 | 1.268 | 1.285 | match |
+| Match and choke loss (dB) | at most 1.2 | 1.267 | 1.268 | 1.268 | 1.285 | match |
 | Runt pulses at word changes | none | | | 0 | 0 | word |
 | Array current in reset, clocks held high (mA) | at most 0.1 | 0.034 | | 0.052 | 0.039 | reset |
 | Switch drop at full current (V) | at most 0.08 | | | 0.059 | | unit |
@@ -56,7 +55,7 @@ The drawn core alone passes its own configuration, `signoff/gumra_array.toml`: z
 KLayout's deck (and in Magic's full rules, run by hand), an LVS match in netgen, and its full-scale
 current within 10% of 63 units. The layout is plotted in `doc/gumra_array_layout.png`, which
 `make plot` makes from the drawn GDS. At tt the
-drain stays between 0.65 and 2.83 V from 1.8 to 2.2 GHz (bw bench), inside both drain limits.
+drain stays between 0.65 and 2.82 V from 1.8 to 2.2 GHz (bw bench), inside both drain limits.
 
 Limits without a row of the specification are the project's own, from its design review
 (`doc/design_review.rst`). The word bench runs each corner with the decoder's clock-to-output delay
