@@ -106,6 +106,6 @@ The pulse generator and drivers keep their architecture (NAND of the buffered cl
 onto the pulse net, a latch, NAND and inverter per cell). Against the drawn gate load the driver's
 output pmos is 16 um a scale unit, its NAND has the en input next to the output, each driver
 carries 7.8 pF of decoupling a unit, and the gate path is scaled by weight plus 0.25. This keeps
-every word change whole at ss_hot, but the cells conduct 22 to 26% of the period at the slow
+every word change whole at ss_hot, but the cells conduct 23.6 to 29.1% of the period at the slow
 corners and 31 to 35% at tt, which is outside 25 +- 1%. A conduction loop was planned and
 reviewed but not built (``doc/failures/conduction_attempts.rst``).

@@ -70,8 +70,8 @@ The whole circuit works at every corner on the extracted array, and DNL, AM-PM, 
 drain peak, total power at tt, word changes, reset, the full-scale spread and the settling after a
 full-scale word step meet their limits. Output power, efficiency and the conduction rows miss, each
 after three recorded attempts (`doc/failures/efficiency_attempts.rst`,
-`doc/failures/conduction_attempts.rst`). The open-loop pulse path conducts 22% of the period at the
-slow corners and 31% at tt, so one load and one unit current cannot give 13 dBm at ss_hot while
+`doc/failures/conduction_attempts.rst`). The open-loop pulse path conducts 24 to 25% of the period
+(weight 8) at the slow corners and 31% at tt, so one load and one unit current cannot give 13 dBm at ss_hot while
 holding total power at tt and the drain limits. A conduction loop was planned and reviewed
 (`doc/design_review.rst`) but not built. The settling after a word step rests on a bleeder in each
 driver that holds the vdd current nearly constant, so vdd power at low codes is higher than at
