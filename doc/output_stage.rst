@@ -91,12 +91,14 @@ current returns through it. Beside it, a 300 pF cap_cmim in series with 2 ohm of
 drivers' supply through every gate edge.
 
 At the slow corners the switch gates do not reach vdd within the pulse, so the carrier follows vdd
-at about 0.37 LSB a millivolt. Each driver therefore carries a bleeder, an rppd of about 1.9 kohm
+at about 0.37 LSB a millivolt (``step`` at ss_cold, extracted array). Each driver therefore carries a bleeder, an rppd of about 1.9 kohm
 a unit from vdd in series with an nmos, which conducts while the cell's latched enable is low and
 rst_n is high, so that the vdd current hardly changes when the word steps. A damper of 7.8 pF a
 unit through about 100 ohm sits beside the plain decoupling. The bleeders are off at code 63 and in
-reset, and draw about 36 mA at code 0 at tt. Their turn-on at reset release rings vdd for about
-10 ns, so the first word change should come at least that long after reset release
+reset. At code 0 at tt they draw about 36 mA, an estimate scaled from a DC run of one unit with
+the earlier 8 um resistor (32.9 mA for all 63 units, schematic devices). Their turn-on at reset
+release rings vdd for about 10 ns, so the first word change should come at least that long after
+reset release
 (``doc/failures/supply_ringing.rst``).
 
 Pulse path
