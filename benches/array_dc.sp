@@ -7,8 +7,9 @@ lbwvdd vdd_src vdd 1n
 vvcasc vcasc_src 0 {vcasc}
 lbwvcasc vcasc_src vcasc 1n
 
-* reference current with a finite output resistance
-iiref vdd_src iref 100u
+* reference current with a finite output resistance, swept with --at
+.param iref_dc=100u
+iiref vdd_src iref {iref_dc}
 riref vdd_src iref 1meg
 
 xbias iref vbn vcg vdd vcasc 0 gumra_bias

@@ -44,7 +44,7 @@ set wr_vecnames
 option numdgt=7
 save clk_i i(vm1) i(vm2) i(vm4) i(vm8) i(vmdd) vdd_chain
 * nine clk_i edges for the eight-cycle window of the post
-tran 1p 9n 4.4n 1p
+tran 2p 9n 4.4n 2p
 let i1 = i(vm1)
 let i2 = i(vm2)
 let i4 = i(vm4)

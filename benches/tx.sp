@@ -6,15 +6,15 @@ gumra stepped transient
 
 xdut vdd vcasc vss clk_i clk_q clk_w rst_n code0 code1 code2 code3 code4 code5 iref rfout gumra
 
-* word steps 8, 16, ..., 56, 63, three word periods each
+* word steps 8, 16, ..., 56, 63, two word periods each, and a last word for the decoder's latency
 * pins move 100 ps after a clk_w rising edge, the first one after reset
-.param tword={8/f0} tset={tw_phase+100p} tstop={tset+26*tword}
-vcode0 code0_src 0 pwl(0 0 {tset+23*tword} 0 {tset+23*tword+50p} {vdd})
-vcode1 code1_src 0 pwl(0 0 {tset+23*tword} 0 {tset+23*tword+50p} {vdd})
-vcode2 code2_src 0 pwl(0 0 {tset+23*tword} 0 {tset+23*tword+50p} {vdd})
-vcode3 code3_src 0 pwl(0 0 {tset+2*tword} 0 {tset+2*tword+50p} {vdd} {tset+5*tword} {vdd} {tset+5*tword+50p} 0 {tset+8*tword} 0 {tset+8*tword+50p} {vdd} {tset+11*tword} {vdd} {tset+11*tword+50p} 0 {tset+14*tword} 0 {tset+14*tword+50p} {vdd} {tset+17*tword} {vdd} {tset+17*tword+50p} 0 {tset+20*tword} 0 {tset+20*tword+50p} {vdd})
-vcode4 code4_src 0 pwl(0 0 {tset+5*tword} 0 {tset+5*tword+50p} {vdd} {tset+11*tword} {vdd} {tset+11*tword+50p} 0 {tset+17*tword} 0 {tset+17*tword+50p} {vdd})
-vcode5 code5_src 0 pwl(0 0 {tset+11*tword} 0 {tset+11*tword+50p} {vdd})
+.param tword={8/f0} tset={tw_phase+100p} tstop={tset+19*tword}
+vcode0 code0_src 0 pwl(0 0 {tset+16*tword} 0 {tset+16*tword+50p} {vdd})
+vcode1 code1_src 0 pwl(0 0 {tset+16*tword} 0 {tset+16*tword+50p} {vdd})
+vcode2 code2_src 0 pwl(0 0 {tset+16*tword} 0 {tset+16*tword+50p} {vdd})
+vcode3 code3_src 0 pwl(0 0 {tset+2*tword} 0 {tset+2*tword+50p} {vdd} {tset+4*tword} {vdd} {tset+4*tword+50p} 0 {tset+6*tword} 0 {tset+6*tword+50p} {vdd} {tset+8*tword} {vdd} {tset+8*tword+50p} 0 {tset+10*tword} 0 {tset+10*tword+50p} {vdd} {tset+12*tword} {vdd} {tset+12*tword+50p} 0 {tset+14*tword} 0 {tset+14*tword+50p} {vdd})
+vcode4 code4_src 0 pwl(0 0 {tset+4*tword} 0 {tset+4*tword+50p} {vdd} {tset+8*tword} {vdd} {tset+8*tword+50p} 0 {tset+12*tword} 0 {tset+12*tword+50p} {vdd})
+vcode5 code5_src 0 pwl(0 0 {tset+8*tword} 0 {tset+8*tword+50p} {vdd})
 rcode0 code0_src code0 1k
 rcode1 code1_src code1 1k
 rcode2 code2_src code2 1k

@@ -45,7 +45,8 @@ Row names in the last column are rows of ``signoff/gumra.toml`` or of the locked
        DNL(8) = +0.71 LSB, which a DC DNL cannot see.
      - Breaks the carrier DNL requirement
      - Conduction equal within 0.5% across the weights; the model fits one gate waveform per weight.
-     - ``pulse`` bench (row ``conduction_match``); the ``model_dnl`` row is still to come
+     - ``pulse`` bench (row ``conduction_match``); ``model_dnl`` bench, which fits each sample's
+       cells from their own gate waveforms (row ``dnl_model``)
    * - 5
      - The decoder's clock-to-output spans 0.12 to 0.45 ns against a 375 ps low time of the pulse,
        so a word change can cut a carrier pulse short.
@@ -69,7 +70,8 @@ Row names in the last column are rows of ``signoff/gumra.toml`` or of the locked
      - iref given as 50 to 100 uA scales power and swing from 8 dBm to a 4.0 V drain peak.
      - Breaks pout and the rating over the pin range
      - iref is fixed at 100 uA; the datasheet is to show power and drain peak at +-10%.
-     - Still to come: a make target sweeping iref at ss_cold and ff_hot
+     - ``make iref`` runs tx and step at ss_cold and ff_hot with iref_dc at 90 and 110 uA; the
+       datasheet gives its figures
    * - 9
      - A replica of 1/24 to 1/48 of a unit gives the full-scale current a common error of 7 to 10%
        (1 sigma), which DNL normalises away and pout never samples.
@@ -98,7 +100,8 @@ Row names in the last column are rows of ``signoff/gumra.toml`` or of the locked
      - Rows could pass on the schematic alone
      - A configuration of kind analog for the drawn gumra_array with DRC and LVS, and the
        transistor rows run on its extracted netlist.
-     - Still to come with the drawn core (``signoff/pending``)
+     - ``signoff/gumra_array.toml`` (DRC, LVS and the drawn core's own row), and every transistor
+       row on the extracted netlist
 
 Review after the first build
 ----------------------------

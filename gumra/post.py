@@ -38,17 +38,23 @@ def carrier(table, start, stop, cycles=WINDOW_CYCLES):
 
 
 def stepped_windows(table, edges, level):
-    runs = m.segments(table["time"], m.decode_code(table, level), PIN_SETTLE)
+    """Per stepped code, the last carrier cycles of its word.
+
+    The decoder registers the pins one word after they move, so each window closes one word after
+    its code's pins change again, or at the end of the record for the last code."""
+    t = table["time"]
+    runs = m.segments(t, m.decode_code(table, level), PIN_SETTLE)
     if runs and runs[0][0] == 0:
         runs = runs[1:]
     codes = tuple(code for code, _, _ in runs)
     if codes != m.STEPPED_CODES:
         raise m.MeasureError(f"code pins held {codes}, not the stepped codes")
+    latency = WORD_CYCLES * float(np.median(np.diff(edges)))
     windows = []
     for code, start, stop in runs:
-        window = m.cycle_window(edges, stop, WINDOW_CYCLES)
-        if window[0] < start:
-            raise m.MeasureError(f"code {code} held for fewer than {WINDOW_CYCLES} cycles")
+        window = m.cycle_window(edges, min(stop + latency, float(t[-1])), WINDOW_CYCLES)
+        if window[0] < start + latency:
+            raise m.MeasureError(f"code {code} held for fewer than {WINDOW_CYCLES} cycles after the decoder")
         windows.append(window)
     return runs, windows
 
@@ -69,6 +75,7 @@ def tx(folder):
         phases.append(phase)
         emit(f"pout_c{code}_dbm", m.power_dbm(abs(rf)))
         emit(f"pvdd_c{code}_mw", 1e3 * m.mean_power(t, table["vvdd"], table["ivdd"], start, stop, WINDOW_CYCLES))
+        emit(f"pvcasc_c{code}_mw", 1e3 * m.mean_power(t, table["vvcasc"], table["ivcasc"], start, stop, WINDOW_CYCLES))
 
     start, stop = windows[-1]
     cycles = WINDOW_CYCLES
@@ -86,6 +93,8 @@ def tx(folder):
     emit("psupply_mw", 1e3 * (pvdd + pvcasc))
     emit("eff_pct", 100.0 * pout / (pvdd + pvcasc))
     emit("ampm_deg", m.phase_spread(phases[::-1]))
+    for code, phase in zip(m.STEPPED_CODES, phases):
+        emit(f"phase_c{code}_deg", m.wrap_degrees(phase - phases[-1]))
     emit("rising_steps", m.rising_steps(m.STEPPED_CODES, amplitudes))
     emit("drain_peak_v", float(table["drain"][settled].max()))
     # no conduction window, no headroom figure: its row then fails as not measured

@@ -8,7 +8,8 @@ from gumra import post
 
 F0 = 2.0e9
 PERIOD = 1.0 / F0
-HOLD = 24
+HOLD = 16
+LATENCY = 8
 
 
 def write(path, columns):
@@ -19,13 +20,15 @@ def write(path, columns):
 
 
 def stepped_record(amplitude_of, phase_of):
-    t = np.arange(len(m.STEPPED_CODES) * HOLD * 100 + 1) * PERIOD / 100
-    segment = np.minimum((t / (HOLD * PERIOD)).astype(int), len(m.STEPPED_CODES) - 1)
+    # the carrier follows the pins one word late, and the last code runs a word longer
+    last = len(m.STEPPED_CODES) - 1
+    t = np.arange((len(m.STEPPED_CODES) * HOLD + LATENCY) * 100 + 1) * PERIOD / 100
     # code pins move just after a clock edge
-    segment = np.minimum(((t - 0.1 * PERIOD) / (HOLD * PERIOD)).astype(int).clip(0), len(m.STEPPED_CODES) - 1)
+    segment = np.minimum(((t - 0.1 * PERIOD) / (HOLD * PERIOD)).astype(int).clip(0), last)
+    lagged = np.minimum(((t - (0.1 + LATENCY) * PERIOD) / (HOLD * PERIOD)).astype(int).clip(0), last)
     code = np.array(m.STEPPED_CODES)[segment]
-    amplitude = np.array([amplitude_of(c) for c in m.STEPPED_CODES])[segment]
-    phase = np.radians(np.array([phase_of(c) for c in m.STEPPED_CODES]))[segment]
+    amplitude = np.array([amplitude_of(c) for c in m.STEPPED_CODES])[lagged]
+    phase = np.radians(np.array([phase_of(c) for c in m.STEPPED_CODES]))[lagged]
     columns = {"time": t}
     columns["rfout"] = amplitude * np.cos(2 * math.pi * F0 * t + phase)
     columns["clk_i"] = np.where((t / PERIOD) % 1.0 < 0.5, 1.2, 0.0)
@@ -61,6 +64,10 @@ def test_tx_figures(tmp_path, capsys):
     assert values["eff_pct"] == pytest.approx(100 * pout / 0.084, rel=5e-3)
     assert values["rising_steps"] == 7
     assert values["ampm_deg"] == pytest.approx(5.5, abs=0.1)
+    # phase against code 63: code 8 leads it by 0.1 degree a code
+    assert values["phase_c8_deg"] == pytest.approx(5.5, abs=0.1)
+    assert values["phase_c56_deg"] == pytest.approx(0.7, abs=0.1)
+    assert values["phase_c63_deg"] == 0
     assert values["drain_min_v"] == pytest.approx(0.8, abs=0.01)
     assert values["drain_peak_v"] == pytest.approx(2.8, abs=0.01)
 
@@ -68,13 +75,17 @@ def test_tx_figures(tmp_path, capsys):
 def test_tx_vdd_power_per_code(tmp_path, capsys):
     columns = stepped_record(lambda c: 0.025 * c, lambda c: 0.0)
     code = sum(((columns[f"code{k}"] > 0.6).astype(int) << k) for k in range(6))
-    columns["ivdd"] = -(0.005 + 1e-4 * code)
+    # the cells, and so the vdd current, follow the pins one word late
+    t = columns["time"]
+    lagged = code[np.searchsorted(t, np.maximum(t - LATENCY * PERIOD, 0.0))]
+    columns["ivdd"] = -(0.005 + 1e-4 * lagged)
     write(tmp_path / "tx.dat", columns)
     assert post.main(["post", "tx", str(tmp_path)]) == 0
     values = figures(capsys.readouterr().out)
     assert values["pvdd_c8_mw"] == pytest.approx(1.2 * 5.8, rel=1e-3)
     assert values["pvdd_c63_mw"] == pytest.approx(1.2 * 11.3, rel=1e-3)
     assert values["pvdd_mw"] == pytest.approx(values["pvdd_c63_mw"], rel=1e-6)
+    assert values["pvcasc_c8_mw"] == pytest.approx(1.8 * 40, rel=1e-3)
 
 
 def test_tx_dead_cells(tmp_path, capsys):
@@ -206,7 +217,8 @@ def test_bandwidth_needs_the_marker(tmp_path):
 def test_short_hold_fails(tmp_path):
     columns = stepped_record(lambda c: 0.025 * c, lambda c: 0.0)
     t = columns["time"]
-    late = (t > 2 * HOLD * PERIOD) & (t < 2 * HOLD * PERIOD + 18 * PERIOD)
+    # code 24 held for six cycles
+    late = (t > 2 * HOLD * PERIOD) & (t < 2 * HOLD * PERIOD + 10 * PERIOD)
     columns["code3"] = np.where(late, 0.0, columns["code3"])
     write(tmp_path / "tx.dat", columns)
     assert post.main(["post", "tx", str(tmp_path)]) == 1

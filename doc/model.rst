@@ -1,0 +1,121 @@
+Model of errors and noise
+=========================
+
+``gumra/model.py`` is a harmonic-balance model of the output stage, written in numpy and scipy. It
+carries what the transistors cannot in CI time: the carrier at every code, the DNL of the carrier
+under mismatch, the supply sensitivity, and long polar records. Its parameters are fitted at each
+corner, and for each mismatch sample, from block simulations that the same bench runs through the
+corner's header and the extracted array (``gumra/modelbench.py``, decks in ``benches/model/``). No
+bench reads another bench's results.
+
+Equations
+---------
+
+The drain is solved for one carrier period on 256 points with its dc level and harmonics 1 to 5:
+
+.. math::
+
+   V_k = -Z_k I_k \quad (k = 1 \ldots 5), \qquad V_0 = V_{open} - R_{dc} I_0
+
+where :math:`Z_k` is the drain network seen from the drain against the chip's vss (array
+excluded), :math:`V_{open}` and :math:`R_{dc}` its dc line, and :math:`I` the array current with the
+displacement current of the drain charge :math:`Q(v)`:
+
+.. math::
+
+   i(t) = \left[\sum_{c \in on} i_c(t) \left(1 + n_{off} \, o\right) + s(t)\, \Delta i_B(t)\right]
+          \frac{\tanh(v/V_k)(1 + \lambda v)}{\tanh(V_{fit}/V_k)(1 + \lambda V_{fit})} + \frac{dQ(v)}{dt}
+
+The rail bounce :math:`B = -T I_1` at f0 is solved with the drain. The load voltage is
+:math:`H V_1`, with :math:`H` the network's transfer to the 50 ohm load. The parts are fitted as
+follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Block simulation (deck)
+     - Fit
+   * - :math:`i_c(t)`, each cell
+     - pulse generator, ten drivers and the array at code 63, ideal supplies, drain held at vcasc
+       (``cells.sp``); each switch gate against its cell's dc gate sweep (``array_dc.sp``)
+     - quasi-static current of each gate, carried to the measured drain current by one complex
+       response per harmonic up to 12
+   * - :math:`o`, occupancy
+     - cell 3 alone (``cells.sp``, others=0)
+     - change of its harmonics per unit off, taken as linear in the units off
+   * - :math:`\Delta i_B`, rail bounce
+     - the cells with every rail moved by 50 mV at f0, at two phases (``cells.sp``)
+     - linear response to :math:`B` and its conjugate, shared by the cells' dc currents
+   * - :math:`V_k, \lambda`
+     - every cell on, drain swept 0.02 to 3.4 V (``array_dc.sp``)
+     - least squares
+   * - :math:`Q(v)`
+     - switches off, drain capacitance at f0 from 0.1 to 3.4 V (``drain_c.sp``)
+     - integral of the table
+   * - :math:`Z_k, H, T, V_{open}, R_{dc}`
+     - AC of gumra_match with the bench supplies and load, and a dc sweep (``network.sp``)
+     - read directly
+
+The bounce term matters. The rails move by about 50 to 85 mV at f0 at code 63 against the board
+ground that the clocks are driven from, and that moves the pulse edges. Without it the model was
+0.64 dB and 7 degrees off at ss_cold (``doc/failures/model_rail_bounce.rst``).
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - Figures
+   * - model
+     - the fit (seven ngspice runs), the model at the eight stepped codes, and the stepped transient
+       of ``benches/tx.sp`` at the same corner
+     - gain_err_db, phase_err_deg, the fit, dnl_full_lsb, dnl_reduced_lsb, model_ripple_dbc and
+       the noise estimate
+   * - model_dnl
+     - for each sample, the fit without occupancy and bounce (four runs), then all 64 codes
+     - dnl_lsb
+   * - evm
+     - the fit, all 64 codes, and a polar record
+     - evm_db, quantization_evm_db
+
+The model_dnl bench leaves out the occupancy and the rail bounce, because both follow the carrier
+over many codes and would take three more runs in each of the 120 samples. The model bench prints
+the nominal carrier DNL with and without them. A sample draws its mismatch once per ngspice run and
+in the order of the instances, so every deck of the fit places the bias and the array first, and
+the array's draw is the same in all of them.
+
+Supply ripple enters as a slow shift of :math:`V_{open}`. ``model_ripple_dbc`` is the sideband of
+50 mV peak-to-peak on vcasc from the slope of the carrier against that shift. It leaves out the
+path through the bias, which the ripple bench on the transistors includes.
+
+EVM record
+----------
+
+The polar record is 16-QAM at 25 Msymbol/s, ten amplitude words a symbol at the 250 MHz word rate,
+raised-cosine shaped with a roll-off of 0.35, 400 symbols from a fixed seed. The envelope is
+rounded to the nearest of the 64 codes against the record's peak at code 63, the phase path is
+ideal, and each code gives the model's complex carrier. The symbols are read at their instants
+after one complex gain fitted over the record, with eight symbols left out at each end. No
+predistortion is applied. ``quantization_evm_db`` gives the same record through an ideal linear
+6-bit stage.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis. The noise figures are an estimate: ``.noise`` of the array
+and bias with every switch held on gives the short-circuit noise current density :math:`S(f)` of
+the drain, and the switching function :math:`s(t)` of the fitted cells at code 63 shapes it:
+
+.. math::
+
+   \frac{N}{C}(\Delta f) = \frac{\langle s^2 \rangle S(f_0) + |c_1|^2 \left(S(\Delta f) - S(f_0)\right)}
+                               {2 |c_1|^2 I_{on}^2}
+
+with :math:`c_1` the first Fourier coefficient of :math:`s(t)` and :math:`I_{on}` the array's
+current held on. The offset noise rides on the fundamental as amplitude noise, and the rest of
+:math:`s(t)` mixes the white noise near f0. Noise of the drivers, the pulse generator and the
+clocks is not included, so the estimate is a floor.
