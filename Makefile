@@ -8,8 +8,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: rtl
 
-# the transistor benches run the flow's synthesised decoder through d_cosim
-rtl: syn
+# the transistor benches run the rtl decoder through d_cosim; make syn builds the synthesised one
+rtl: $(BUILD)/rtl/gumra_dec.vvp
+
+$(BUILD)/rtl/gumra_dec.vvp: rtl/gumra_dec.sv rtl/gumra_dec_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s gumra_dec_cosim -o $@ $^
 
 # the decoder's own testbench and reset test, as the logic bench runs them
 logic:
@@ -78,7 +82,7 @@ plots:
 deps:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-test: deps rtl layout
+test: deps rtl syn layout
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

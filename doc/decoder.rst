@@ -65,9 +65,9 @@ In the transistor benches
 -------------------------
 
 Every transistor bench that holds the decoder (tx, ripple, bw, step, word, reset and the stepped
-transient of the model bench) runs the flow's synthesised netlist on the PDK's cell models through
-ngspice's d_cosim (``netlist/gumra_dec.spice``). ``make syn`` builds it with the flow's synthesis
-step and compares a trace of it with the RTL over every code and a reset before it compiles the
-Icarus program, so a netlist that differs from the RTL never reaches a bench. The registers'
-clock-to-output time is the bench parameter dec_delay, which the word bench sets to 120 and 450 ps.
-The logic bench runs the RTL.
+transient of the model bench) runs the RTL through ngspice's d_cosim (``netlist/gumra_dec.spice``).
+The registers' clock-to-output time is the bench parameter dec_delay, which the word bench sets to
+120 and 450 ps. The flow's synthesised netlist was tried in its place and toggled en9 between clock
+edges at ff_hot (``doc/failures/decoder_gate_level.rst``). ``make syn``, which ``make test`` runs,
+still builds it with the flow's synthesis step and compares a trace of it with the RTL over every
+code and a reset in Icarus, and fails if they differ.

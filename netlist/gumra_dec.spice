@@ -8,9 +8,9 @@
 .model dec_in adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
 .model dec_out dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
 
-* the flow's synthesised netlist on the kit's cell models, checked against the rtl when it is built;
-* dec_delay is the clock-to-output time of the registers
-.model dec_rtl d_cosim delay={dec_delay} simulation="ivlng" sim_args=["$ROOT/build/rtl/gumra_dec_syn.vvp"]
+* the rtl, because the synthesised netlist under d_cosim toggled en9 between clock edges at ff_hot
+* (doc/failures/decoder_gate_level.rst); dec_delay is the clock-to-output time of the registers
+.model dec_rtl d_cosim delay={dec_delay} simulation="ivlng" sim_args=["$ROOT/build/rtl/gumra_dec.vvp"]
 
 ain [clk_w rst_n code0 code1 code2 code3 code4 code5] [dclk drst dc0 dc1 dc2 dc3 dc4 dc5] dec_in
 artl [dclk drst dc0 dc1 dc2 dc3 dc4 dc5] [de0 de1 de2 de3 de4 de5 de6 de7 de8 de9] dec_rtl

@@ -84,14 +84,24 @@ yet.
 The project needs `signoff`, the project's sign-off command, installed on the machine (`signoff
 help`). Only its verdict SIGNOFF PASS, printed as its last line, is signed off; SIGNOFF OPEN means
 that everything that failed stands in `signoff/pending`. It also needs ngspice 45, Icarus Verilog 13,
-the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with numpy and pytest.
+Magic, netgen, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP
+SG13G2 PDK under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, matplotlib and pytest
+(`make deps` installs the Python packages).
+
+On a fresh machine, `make tx` builds everything and runs the main job, the stepped transient at
+tt, and `make test` passes the tests and runs the whole sign-off.
 
 | Command | What it does |
 |---|---|
-| `make tx` | builds the decoder for Icarus and the drawn array, and runs the stepped transient at tt, printing its figures |
-| `make test` | runs the pytest tests of the measurements, then `signoff run` on each configuration in `signoff/` |
+| `make tx` | builds the decoder and the drawn array, and runs the stepped transient at tt, printing its figures |
+| `make test` | runs the pytest tests of the measurements and the model, then `signoff run` on each configuration in `signoff/` |
+| `make syn` | synthesises the decoder with the stock flow and checks a trace of it against the RTL in Icarus |
+| `make logic` | runs the decoder's testbench and reset test in Icarus |
+| `make flow` | takes the decoder through the stock OpenROAD flow and times it at the slow and fast corners |
 | `make layout` | draws gumra_array in Magic and extracts it (capacitance only), merged to one device per cell and device type |
+| `make iref` | runs tx and step at ss_cold and ff_hot with iref 10% low and high, outside CI; a missed row makes it fail once both corners have run |
 | `make crossed` | runs each block's shortest bench at the crossed corners of `corners/crossed.toml`, outside CI |
+| `make plots` | draws the datasheet's curves from the records of a whole sign-off run |
 
 `.ci/run` installs what the tests use and calls `make test`.
 
@@ -102,9 +112,11 @@ the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with numpy and pytes
 | `netlist/` | one SPICE subcircuit a block; `gumra.spice` is the top level |
 | `layout/` | the Magic script that draws gumra_array, its extraction script and the finger merge |
 | `rtl/` | the binary-to-thermometer decoder and its d_cosim wrapper |
-| `benches/` | ngspice decks, one a bench, and the bench pins (`supplies.inc`, `clocks.inc`) |
-| `gumra/` | measurements on the bench waveforms (`measure.py`) and the post step of each bench (`post.py`) |
-| `tests/` | pytest tests of the measurements; planted faults in `tests/faults/` |
+| `tb/` | the decoder's testbench, reset test and gate-level trace |
+| `flow/` | the decoder's configuration, constraints and script for the stock OpenROAD flow |
+| `benches/` | ngspice decks, one a bench, the bench pins (`supplies.inc`, `clocks.inc`), the logic bench, and the model's block decks in `benches/model/` |
+| `gumra/` | measurements on the bench waveforms (`measure.py`), the post step of each bench (`post.py`), the model (`model.py`), its block runs and benches (`blocks.py`, `modelbench.py`), and the datasheet plots (`plots.py`) |
+| `tests/` | pytest tests of the measurements and the model; planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (`gumra.toml` for the rows, `gumra_array.toml` for the drawn core), the copy of the locked limits, and the pending list |
 | `corners/` | the crossed-corner configuration, run by `make crossed` |
-| `doc/` | the output stage (`output_stage.rst`), the design review table, notes on design failures, and the layout plot |
+| `doc/` | the datasheet, the output stage, the model, the decoder, the design review table, notes on design failures, and the plots |
