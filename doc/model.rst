@@ -92,6 +92,60 @@ Supply ripple enters as a slow shift of :math:`V_{open}`. ``model_ripple_dbc`` i
 50 mV peak-to-peak on vcasc from the slope of the carrier against that shift. It leaves out the
 path through the bias, which the ripple bench on the transistors includes.
 
+Results
+-------
+
+From the CI run of commit 9fc791d (extracted array). Power and phase errors are the largest over
+the eight stepped codes, the phase taken against code 63 in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Power error (dB)
+     - 0.45
+     - 0.22
+     - 0.22
+     - 0.39
+   * - Phase error (deg)
+     - 1.49
+     - 1.27
+     - 0.99
+     - 2.04
+   * - Carrier at code 63, model / transistors (dBm)
+     - 13.92 / 13.47
+     - 11.47 / 11.26
+     - 10.97 / 10.76
+     - 14.41 / 14.02
+   * - Worst carrier DNL over 30 samples (LSB)
+     - 0.470
+     - 0.554
+     - 0.550
+     - 0.380
+   * - Nominal carrier DNL, full / reduced model (LSB)
+     - 0.076 / 0.028
+     - 0.114 / 0.090
+     - 0.093 / 0.094
+     - 0.042 / 0.071
+   * - EVM (dB)
+     - -37.1
+     - -34.4
+     - -36.6
+     - -39.9
+   * - Rail bounce per ampere of drain current (ohm)
+     - 0.93
+     - 0.94
+     - 0.94
+     - 0.90
+
+The model sits above the transistors at code 63 at every corner, by 0.2 to 0.45 dB, and follows
+their AM-PM of 2.5 to 7.2 degrees (``doc/datasheet_curves.png``). The carrier DNL under mismatch
+misses its row in 3 of 120 samples (``signoff/pending``).
+
 EVM record
 ----------
 

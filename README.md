@@ -18,66 +18,58 @@ rating.
 
 ## Results
 
-The transistor figures below are from the extracted array: gumra_array drawn in Magic, extracted
-with capacitance only and merged to 33 devices (`make layout`), inside the schematic of every other
-block. They come from the CI run of commit aa98d69 (one whole `signoff run signoff/gumra.toml`
-with fixed seeds), and each row names its bench (deck in `benches/`). Power, efficiency and the
-drain voltages are at code 63 unless a row says otherwise. The CI run of every landing prints all
-figures again.
+The figures below are from the CI run of commit 9fc791d (`.ci/run` on a clean clone, one whole
+`signoff run signoff/gumra.toml` with fixed seeds). The transistor figures use the extracted array:
+gumra_array drawn in Magic, extracted with capacitance only and merged to 33 devices (`make
+layout`), inside the schematic of every other block. Rows marked model come from the model fitted
+at that corner (`doc/model.rst`). Power, efficiency and the drain voltages are at code 63 unless a
+row says otherwise. `doc/datasheet.rst` gives every row, the plots, the operating conditions and the
+reference-current sweep.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Rising steps over codes 8 to 63 | at least 7 | 7 | 7 | 7 | 7 | tx |
-| Output power (dBm) | at least 13 | 13.46 | 11.25 | 10.75 | 14.01 | tx |
-| Efficiency, all supplies (%) | at least 28 | 21.0 | 17.9 | 16.3 | 20.5 | tx |
-| Total supply power (mW) | at most 110 at tt | 105.6 | 74.7 | 72.9 | 122.9 | tx |
-| vdd / vcasc power (mW) | | 32.6 / 73.0 | 23.5 / 51.3 | 23.0 / 49.9 | 42.3 / 80.6 | tx |
-| vdd power at code 8 (mW) | | 49.3 | 35.4 | 34.5 | 65.9 | tx |
-| AM-PM, codes 8 to 63 (deg) | at most 12 | 3.78 | 7.47 | 6.26 | 2.49 | tx |
-| Drain minimum while conducting (V) | at least 0.48 | 0.746 | 0.749 | 0.792 | 0.772 | tx |
-| Drain peak (V) | at most 3.3 | 2.74 | 2.42 | 2.38 | 3.02 | tx |
+| Output power (dBm) | at least 13 | 13.47 | 11.26 | 10.76 | 14.02 | tx |
+| Efficiency, all supplies (%) | at least 28 | 21.1 | 17.9 | 16.3 | 20.5 | tx |
+| Total supply power (mW) | at most 110 at tt | 105.7 | 74.8 | 72.9 | 123.0 | tx |
+| AM-PM, codes 8 to 63 (deg) | at most 12 | 3.70 | 7.18 | 6.03 | 2.53 | tx |
+| Drain minimum while conducting / peak (V) | 0.48 / 3.3 | 0.744 / 2.74 | 0.748 / 2.42 | 0.792 / 2.38 | 0.770 / 3.02 | tx |
 | Settling after a 0 to 63 or 63 to 0 step (LSB) | at most 0.5 | 0.26 | 0.18 | 0.25 | 0.29 | step |
-| Drain minimum / peak after the step (V) | 0.48 / 3.3 | 0.631 / 2.79 | 0.649 / 2.46 | 0.676 / 2.42 | 0.699 / 3.05 | step |
 | Ripple sideband (dBc) | at most -40 | -49.8 | -46.9 | -47.0 | -51.2 | ripple |
-| Worst DNL over 30 samples (LSB) | at most 0.5 | 0.367 | 0.426 | 0.283 | 0.263 | dnl |
-| Full-scale spread, 1 sigma / mean | at most 0.03 | 0.024 | 0.027 | 0.020 | 0.020 | dnl |
-| Conduction, lowest to highest weight (%) | 24 to 26 | 31.4 to 35.0 | 23.6 to 25.5 | 24.3 to 29.1 | 27.4 to 32.5 | pulse |
-| Unit I(f0)/Idc, lowest weight | at least 1.7 | 1.38 | 1.44 | 1.37 | 1.39 | pulse |
-| Drain load at 2.0 GHz (ohm) | | 17.9 - j0.8 | 16.4 - j1.2 | 16.3 - j1.2 | 19.5 + j0.3 | match |
-| Drain impedance at 2f0 / 3f0 (ohm) | 3f0 at most 15 | 1.9 / 9.6 | 5.0 / 9.1 | 5.0 / 9.2 | 3.8 / 10.3 | match |
+| Worst DC DNL over 30 samples (LSB) | at most 0.5 | 0.367 | 0.426 | 0.283 | 0.263 | dnl |
+| Worst carrier DNL over 30 samples (LSB, model) | at most 0.5 | 0.470 | 0.554 | 0.550 | 0.380 | model_dnl |
+| Model against transistors, power / phase (dB / deg) | 0.5 / 3 | 0.45 / 1.49 | 0.22 / 1.27 | 0.22 / 0.99 | 0.39 / 2.04 | model |
+| EVM, 16-QAM polar record (dB, model, stretch) | at most -25 | -37.1 | -34.4 | -36.6 | -39.9 | evm |
+| Conduction, lowest to highest weight (%) | 24 to 26 | 31.4 to 35.0 | 23.6 to 25.5 | 24.3 to 29.0 | 27.4 to 32.6 | pulse |
+| Unit I(f0)/Idc, worst weight | at least 1.7 | 1.38 | 1.44 | 1.37 | 1.39 | pulse |
 | Match and choke loss (dB) | at most 1.2 | 1.267 | 1.268 | 1.268 | 1.285 | match |
 | Runt pulses at word changes | none | | | 0 | 0 | word |
-| Array current in reset, clocks held high (mA) | at most 0.1 | 0.034 | | 0.052 | 0.039 | reset |
-| Switch drop at full current (V) | at most 0.08 | | | 0.059 | | unit |
-| 1 dB bandwidth (MHz, stretch) | at least 150 | 400 | | | | bw |
+| Array current in reset (mA) | at most 0.1 | 0.034 | | 0.052 | 0.039 | reset |
+| Decoder bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | logic |
+| Decoder route violations, setup / hold slack (ns) | 0, at least 0 | 0, 0.965 / 0.110 | | | | flow |
 
-The drawn core alone passes its own configuration, `signoff/gumra_array.toml`: zero DRC errors in
-KLayout's deck (and in Magic's full rules, run by hand), an LVS match in netgen, and its full-scale
-current within 10% of 63 units. The layout is plotted in `doc/gumra_array_layout.png`, which
-`make plot` makes from the drawn GDS. At tt the
-drain stays between 0.65 and 2.82 V from 1.8 to 2.2 GHz (bw bench), inside both drain limits.
-
-Limits without a row of the specification are the project's own, from its design review
-(`doc/design_review.rst`). The word bench runs each corner with the decoder's clock-to-output delay
-at 120 and 450 ps and reports the worse.
+The decoder's slacks are the worst over the slow and fast Liberty corners with a 5% derate, at
+250 MHz. Limits without a row of the specification are the project's own, from its design review
+(`doc/design_review.rst`).
 
 ## Status
 
 The sign-off run ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending` with its
-worst value, and nothing is signed off.
+worst value, and nothing is signed off. The drawn core alone passes its own configuration,
+`signoff/gumra_array.toml` (SIGNOFF PASS).
 
-The whole circuit works at every corner on the extracted array, and DNL, AM-PM, ripple, headroom,
+The whole circuit works at every corner on the extracted array, and DC DNL, AM-PM, ripple, headroom,
 drain peak, total power at tt, word changes, reset, the full-scale spread and the settling after a
-full-scale word step meet their limits. Output power, efficiency and the conduction rows miss, each
-after three recorded attempts (`doc/failures/efficiency_attempts.rst`,
+full-scale word step meet their limits. The model agrees with the transistors within 0.45 dB and
+2.1 degrees at every corner, the decoder passes its testbench, its reset test and the stock flow,
+and the planted faults in the model and the decoder are caught. Output power, efficiency and the
+conduction rows miss, each after three recorded attempts (`doc/failures/efficiency_attempts.rst`,
 `doc/failures/conduction_attempts.rst`). The open-loop pulse path conducts 24 to 25% of the period
-(weight 8) at the slow corners and 31% at tt, so one load and one unit current cannot give 13 dBm at ss_hot while
-holding total power at tt and the drain limits. A conduction loop was planned and reviewed
-(`doc/design_review.rst`) but not built. The settling after a word step rests on a bleeder in each
-driver that holds the vdd current nearly constant, so vdd power at low codes is higher than at
+(weight 8) at the slow corners and 31% at tt, so one load and one unit current cannot give 13 dBm at
+ss_hot while holding total power at tt and the drain limits. The same slow-corner pulse makes the
+model's carrier DNL miss in 3 of 120 samples. The settling after a word step rests on a bleeder in
+each driver that holds the vdd current nearly constant, so vdd power at low codes is higher than at
 code 63 (`doc/failures/supply_ringing.rst`), and the first word change should come at least 10 ns
-after reset release. The model, the decoder's own bench and flow, and the datasheet are not built
-yet.
+after reset release.
 
 ## Running it
 
