@@ -317,7 +317,8 @@ vcasc power falls from 73.1 to 9.4 mW. Efficiency at code 32 (6 dB of back-off) 
 .. image:: datasheet_curves.png
 
 Output power, efficiency and phase against code. The points are the stepped transient (tx bench),
-the dotted lines the model over every code (evm bench), both from the run named above.
+the dotted lines the model over every code (evm bench), both from the run named above. ``make
+plots`` draws this plot and the next from the records of a whole sign-off run.
 
 .. image:: datasheet_drain.png
 
