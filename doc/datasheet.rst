@@ -102,7 +102,7 @@ Results
 -------
 
 The table gives every row of the specification and the project's own rows, from the CI run of
-commit 9fc791d: ``.ci/run`` on a clean clone, one whole ``signoff run signoff/gumra.toml`` with fixed
+commit 6fe1f49: ``.ci/run`` on a clean clone, one whole ``signoff run signoff/gumra.toml`` with fixed
 seeds. Power, efficiency and the drain voltages are at code 63 unless a row says otherwise. Rows
 marked model come from the model fitted at that corner, and the rest from the transistors with the
 extracted array. The DNL rows give the worst of 30 fixed-seed mismatch samples.

@@ -58,8 +58,8 @@ taken 0.0 to 2.0 ns after it.
    * - Die
      - 96.00 x 98.28 um
 
-These are from the CI run of commit 9fc791d; the CI run of every landing prints them again. The
-flow bench took 0.8 CPU-minutes there.
+These are from the CI run of commit 6fe1f49; the CI run of every landing prints them again. The
+flow bench took 0.9 CPU-minutes there.
 
 In the transistor benches
 -------------------------

@@ -95,7 +95,7 @@ path through the bias, which the ripple bench on the transistors includes.
 Results
 -------
 
-From the CI run of commit 9fc791d (extracted array). Power and phase errors are the largest over
+From the CI run of commit 6fe1f49 (extracted array). Power and phase errors are the largest over
 the eight stepped codes, the phase taken against code 63 in both.
 
 .. list-table::

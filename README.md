@@ -18,7 +18,7 @@ rating.
 
 ## Results
 
-The figures below are from the CI run of commit 9fc791d (`.ci/run` on a clean clone, one whole
+The figures below are from the CI run of commit 6fe1f49 (`.ci/run` on a clean clone, one whole
 `signoff run signoff/gumra.toml` with fixed seeds). The transistor figures use the extracted array:
 gumra_array drawn in Magic, extracted with capacitance only and merged to 33 devices (`make
 layout`), inside the schematic of every other block. Rows marked model come from the model fitted
