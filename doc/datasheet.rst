@@ -435,7 +435,8 @@ Decoder
 -------
 
 The decoder's testbench and reset test, its flow and its slacks are described in
-``doc/decoder.rst``. The transistor benches run its synthesised netlist through d_cosim.
+``doc/decoder.rst``. The transistor benches run its RTL through d_cosim, and ``make syn`` checks the
+flow's synthesised netlist against the RTL.
 
 Layout
 ------
