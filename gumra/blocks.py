@@ -4,8 +4,6 @@ from pathlib import Path
 
 import numpy as np
 
-from gumra import measure as m
-
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -83,10 +81,3 @@ def tagged(text, tag, count):
     if not rows:
         raise RunError(f"no {tag} line")
     return np.array(rows)
-
-
-def table(path, columns):
-    try:
-        return m.load_table(path, columns)
-    except m.MeasureError as error:
-        raise RunError(str(error)) from None

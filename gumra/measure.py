@@ -116,6 +116,10 @@ def dnl(codes, currents):
         raise MeasureError("need codes 0 to 63 in order")
     if np.any(np.abs(codes - np.rint(codes)) > 1e-3):
         raise MeasureError("codes are not whole numbers")
+    if len(currents) != 64:
+        raise MeasureError("need one value a code")
+    if not np.all(np.isfinite(currents)):
+        raise MeasureError("a value that is not finite")
     lsb = (currents[63] - currents[0]) / 63.0
     if lsb <= 0:
         raise MeasureError("full scale is not positive")

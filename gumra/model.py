@@ -4,12 +4,14 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy import integrate, optimize
 
+from gumra import measure
+
 F0 = 2.0e9
 POINTS = 256
 HARMONICS = 5
 DYNAMIC_HARMONICS = 12
-LOAD_OHM = 50.0
-CELL_WEIGHTS = (1, 2, 4, 8, 8, 8, 8, 8, 8, 8)
+LOAD_OHM = measure.LOAD_OHM
+CELL_WEIGHTS = measure.CELL_WEIGHTS
 
 
 class ModelError(ValueError):
@@ -186,17 +188,11 @@ class Solution:
 
     @property
     def power_dbm(self):
-        return power_dbm(abs(self.carrier))
+        return measure.power_dbm(abs(self.carrier), LOAD_OHM)
 
     @property
     def phase_deg(self):
         return math.degrees(np.angle(self.carrier))
-
-
-def power_dbm(amplitude, load=LOAD_OHM):
-    if amplitude <= 0:
-        raise ModelError("no carrier")
-    return 10.0 * math.log10(amplitude ** 2 / (2.0 * load) / 1e-3)
 
 
 def harmonic_balance(cells, network, charges, code, bias_shift=0.0, f0=F0, points=POINTS):
@@ -261,14 +257,8 @@ def sweep(cells, network, charges, codes, bias_shift=0.0):
 
 
 def carrier_dnl(amplitudes):
-    """Worst |DNL| over codes 1 to 63 of a carrier amplitude, in end-point LSB."""
-    a = np.asarray(amplitudes, dtype=float)
-    if len(a) != 64 or not np.all(np.isfinite(a)):
-        raise ModelError("need 64 finite amplitudes")
-    lsb = (a[63] - a[0]) / 63.0
-    if lsb <= 0:
-        raise ModelError("full scale is not positive")
-    return float(np.max(np.abs(np.diff(a) / lsb - 1.0)))
+    """Worst |DNL| over codes 1 to 63 of the carrier amplitude, as the dc DNL is taken."""
+    return measure.dnl(np.arange(64), amplitudes)
 
 
 def worst_errors(model, measured):

@@ -18,10 +18,6 @@ NOISE_OFFSETS = (1e6, 10e6)
 BOUNCE_V = 0.05
 
 
-def emit(name, value):
-    print(f"{name} = {value:.6g}")
-
-
 def deck(name):
     return (blocks.DECKS / f"{name}.sp").read_text()
 
@@ -46,7 +42,7 @@ def period_start(t, clock, f0=model.F0):
 def cell_record(folder, name, params):
     blocks.ngspice(folder, name, deck("cells").replace("cells.dat", f"{name}.dat"), params)
     names = ["time", "clk_i", *[f"g{k}" for k in range(10)], "idrain"]
-    return blocks.table(folder / f"{name}.dat", names)
+    return m.load_table(folder / f"{name}.dat", names)
 
 
 def fit(folder, full=True):
@@ -58,9 +54,9 @@ def fit(folder, full=True):
     blocks.ngspice(folder, "array_dc", deck("array_dc"), params)
     gates = []
     for cell in range(10):
-        sweep = blocks.table(folder / f"gate{cell}", ["v-sweep", "idrain"])
+        sweep = m.load_table(folder / f"gate{cell}", ["v-sweep", "idrain"])
         gates.append((sweep["v-sweep"], sweep["idrain"]))
-    iv = blocks.table(folder / "drain_iv.dat", ["v-sweep", "idrain"])
+    iv = m.load_table(folder / "drain_iv.dat", ["v-sweep", "idrain"])
     _, vk, lam = model.fit_drain_shape(iv["v-sweep"], iv["idrain"])
 
     text = blocks.ngspice(folder, "drain_c", deck("drain_c"), params)
@@ -123,7 +119,7 @@ def stepped_transient(folder):
         raise blocks.RunError("the stepped transient takes iref_dc from benches/supplies.inc and cannot follow a sweep")
     blocks.ngspice(folder, "stepped", deck_from_bench("tx"))
     names = ["time", "rfout", "clk_i", "clk_q", "drain", "gate", *post.CODE_PINS, "ivdd", "ivcasc", "vvdd", "vvcasc"]
-    table = blocks.table(folder / "tx.dat", names)
+    table = m.load_table(folder / "tx.dat", names)
     m.check_time(table["time"])
     vdd = float(np.mean(table["vvdd"]))
     edges = post.clock_edges(table)
@@ -174,7 +170,7 @@ def noise(folder, cells, solution):
     """Output noise near the carrier at code 63, an estimate from .noise of the array and bias."""
     text = blocks.ngspice(folder, "noise", deck("noise"), corner_params())
     on_current = float(blocks.tagged(text, "noise_ion", 1)[0, 0])
-    spectrum = blocks.table(folder / "noise.dat", ["frequency", "onoise_spectrum"])
+    spectrum = m.load_table(folder / "noise.dat", ["frequency", "onoise_spectrum"])
     f, density = spectrum["frequency"], spectrum["onoise_spectrum"]
     switching = cells.currents.sum(axis=0) / on_current
     at_f0 = float(np.interp(model.F0, f, density))
@@ -189,30 +185,30 @@ def noise(folder, cells, solution):
 def bench_model(folder):
     cells, network, charges, fitted = fit(folder)
     for name, value in fitted.items():
-        emit(name, value)
+        post.emit(name, value)
     solutions = {s.code: s for s in model.sweep(cells, network, charges, m.STEPPED_CODES)}
     predicted = {code: (s.power_dbm, s.phase_deg) for code, s in solutions.items()}
     for code, (power, phase) in predicted.items():
-        emit(f"model_c{code}_dbm", power)
+        post.emit(f"model_c{code}_dbm", power)
 
     # carrier DNL with and without the terms that the model_dnl bench leaves out
-    emit("dnl_full_lsb", model.carrier_dnl([abs(s.carrier) for s in model.sweep(cells, network, charges, range(64))]))
+    post.emit("dnl_full_lsb", model.carrier_dnl([abs(s.carrier) for s in model.sweep(cells, network, charges, range(64))]))
     reduced = model.Cells(currents=cells.currents, v_fit=cells.v_fit, vk=cells.vk, lam=cells.lam)
-    emit("dnl_reduced_lsb", model.carrier_dnl([abs(s.carrier) for s in model.sweep(reduced, network, charges, range(64))]))
+    post.emit("dnl_reduced_lsb", model.carrier_dnl([abs(s.carrier) for s in model.sweep(reduced, network, charges, range(64))]))
 
     shifted = model.harmonic_balance(cells, network, charges, 63, bias_shift=RIPPLE_VPP / 2)
     slope = (shifted.carrier - solutions[63].carrier) / (RIPPLE_VPP / 2)
-    emit("model_ripple_dbc", 20.0 * math.log10(abs(slope) * RIPPLE_VPP / 2 / 2 / abs(solutions[63].carrier)))
+    post.emit("model_ripple_dbc", 20.0 * math.log10(abs(slope) * RIPPLE_VPP / 2 / 2 / abs(solutions[63].carrier)))
     for name, value in noise(folder, cells, solutions[63]).items():
-        emit(f"estimate_{name}", value)
+        post.emit(f"estimate_{name}", value)
 
     write_top(folder)
     measured = stepped_transient(folder)
     for code, (power, phase) in measured.items():
-        emit(f"tx_c{code}_dbm", power)
+        post.emit(f"tx_c{code}_dbm", power)
     gain, phase = model.worst_errors(predicted, measured)
-    emit("gain_err_db", gain)
-    emit("phase_err_deg", phase)
+    post.emit("gain_err_db", gain)
+    post.emit("phase_err_deg", phase)
 
 
 def bench_model_dnl(folder):
@@ -220,8 +216,8 @@ def bench_model_dnl(folder):
     # codes and not one step; left out here, they keep a sample to one run of the cells
     cells, network, charges, _ = fit(folder, full=False)
     amplitudes = [abs(s.carrier) for s in model.sweep(cells, network, charges, range(64))]
-    emit("fullscale_dbm", model.power_dbm(amplitudes[63]))
-    emit("dnl_lsb", model.carrier_dnl(amplitudes))
+    post.emit("fullscale_dbm", m.power_dbm(amplitudes[63]))
+    post.emit("dnl_lsb", model.carrier_dnl(amplitudes))
 
 
 def bench_evm(folder):
@@ -231,12 +227,12 @@ def bench_evm(folder):
     lines = ["code,pout_dbm,phase_deg"]
     for code in range(1, 64):
         phase = math.degrees(np.angle(carriers[code] / carriers[63]))
-        lines.append(f"{code},{model.power_dbm(abs(carriers[code])):.4f},{phase:.3f}")
+        lines.append(f"{code},{m.power_dbm(abs(carriers[code])):.4f},{phase:.3f}")
     (folder / "carriers.csv").write_text("\n".join(lines) + "\n")
     data, baseband = model.qam16_record(EVM_SYMBOLS, EVM_OVERSAMPLE)
-    emit("evm_db", model.polar_evm(data, baseband, EVM_OVERSAMPLE, carriers))
+    post.emit("evm_db", model.polar_evm(data, baseband, EVM_OVERSAMPLE, carriers))
     ideal = [code * carriers[63] / 63.0 for code in range(64)]
-    emit("quantization_evm_db", model.polar_evm(data, baseband, EVM_OVERSAMPLE, ideal))
+    post.emit("quantization_evm_db", model.polar_evm(data, baseband, EVM_OVERSAMPLE, ideal))
 
 
 BENCHES = {"model": bench_model, "model_dnl": bench_model_dnl, "evm": bench_evm}

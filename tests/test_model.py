@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from gumra import blocks
+from gumra import measure
 from gumra import model
 
 
@@ -79,7 +80,7 @@ def test_code_zero_gives_no_carrier():
     currents = np.tile(rectangle(0.25, 0.01), (10, 1))
     solution = model.harmonic_balance(flat_cells(currents), resistive_network(10.0), tiny_charges(), 0)
     assert abs(solution.carrier) < 1e-12
-    with pytest.raises(model.ModelError):
+    with pytest.raises(measure.MeasureError):
         solution.power_dbm
 
 
@@ -136,11 +137,11 @@ def test_carrier_dnl():
     # code 8's step is 1.5 LSB before the end-point LSB grows by 0.5/63
     lsb = (bent[63] - bent[0]) / 63
     assert model.carrier_dnl(bent) == pytest.approx(0.015 / lsb - 1)
-    with pytest.raises(model.ModelError):
+    with pytest.raises(measure.MeasureError):
         model.carrier_dnl(linear[:63])
-    with pytest.raises(model.ModelError):
+    with pytest.raises(measure.MeasureError):
         model.carrier_dnl(np.where(np.arange(64) == 5, np.nan, linear))
-    with pytest.raises(model.ModelError):
+    with pytest.raises(measure.MeasureError):
         model.carrier_dnl(linear[::-1])
 
 
