@@ -85,7 +85,8 @@ Operating conditions
    * - iref
      - 100 uA (figures at 90 and 110 uA are given below)
    * - Carrier
-     - 2.0 GHz; the drain stays within its limits from 1.8 to 2.2 GHz at tt
+     - 2.0 GHz; the drain stays within its limits from 1.8 to 2.2 GHz at tt (bw bench, under
+       Results)
    * - Load
      - 50 ohm at rfout
    * - Supplies and vss
@@ -311,7 +312,7 @@ Back-off
 The carrier follows the code with the AM-PM shown below, which is largest at the slow corners, where
 the rail bounce moves the pulse edges most. Supply power at back-off is set by the drivers' bleeders,
 which hold the vdd current nearly constant across word steps so that vdd does not ring. vdd power is
-therefore highest at low codes: at tt it is 49.3 mW at code 8 against 32.5 mW at code 63, and the
+therefore highest at low codes. In the tx bench of the run under Results (extracted array), at tt it is 49.3 mW at code 8 against 32.5 mW at code 63, and the
 vcasc power falls from 73.1 to 9.4 mW. Efficiency at code 32 (6 dB of back-off) is 5.7 to 7.3%.
 
 .. image:: datasheet_curves.png

@@ -29,9 +29,10 @@ counts.
        unknown before each case
      - reset_unknowns (26 checks)
 
-A missing count, a repeated one or one in another form fails the bench. The planted fault
-``tests/faults/dec_therm_slip.patch`` compares the thermometer bits with >= and gives 14585
-failures when applied to a copy.
+The check counts are those that ``make logic`` prints. A missing count, a repeated one or one in
+another form fails the bench. The planted fault ``tests/faults/dec_therm_slip.patch`` compares the
+thermometer bits with >=. Applied by hand to a copy and run through ``benches/logic.sh``, it gave
+14585 failures, and the CI run catches it.
 
 Implementation
 --------------

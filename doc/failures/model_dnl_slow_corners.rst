@@ -1,0 +1,18 @@
+Carrier DNL of the model at the slow corners
+============================================
+
+The model_dnl bench fits each mismatch sample's cells from their own switch gates and their own DC
+gate sweeps. In the CI run of 6fe1f49 (extracted array, 30 fixed-seed samples a corner), the worst
+carrier DNL was 0.470 LSB at tt, 0.554 at ss_cold, 0.550 at ss_hot and 0.380 at ff_hot. Three of
+the 120 samples are above the 0.5 LSB limit, two at ss_cold and one at ss_hot. The DC DNL of the
+same samples stays within 0.43 LSB.
+
+At the slow corners the switch gates peak at about 1.0 V, and the cells turn on near the top of the
+gate swing. The conduction of a cell then depends on its driver's gate amplitude and its switch's
+threshold as much as on its current source. In ss_cold sample 18, the quasi-static fundamental per
+unit ranged from 0.66 to 0.74 mA across the ten cells, against a DC spread of 1.58 to 1.67 mA a
+unit (scratch reading of that sample's records in the CI run folder).
+
+This is the cause of the missed conduction_mismatch row, and it has the same fix: a wider gate pulse
+at the slow corners. No attempt at it was made with the model. The row stands in
+``signoff/pending``.

@@ -1,0 +1,12 @@
+Pulse bench stopped at its first step
+=====================================
+
+To shorten CI, the pulse bench's time step was raised from 1 ps to 2 ps. In the CI run of 9fc791d,
+ss_cold mismatch sample 3 then stopped at 2e-14 s with "timestep too small" on the branch of vmrest.
+Every other run, and the nominal figures at tt (conduction within 0.02 points, ``signoff sim
+signoff/gumra.toml pulse --corner tt``, extracted array), were unchanged. The cause is the first step
+that ngspice derives from the print step.
+
+The bench now prints every 1 ps and caps the step at 2 ps. ``signoff sim signoff/gumra.toml pulse
+--corner ss_cold --samples 4`` then ran all five runs, with conduction mismatch 22.0% at worst as
+before. The CI run of 6fe1f49 ran all twelve.
