@@ -42,7 +42,7 @@ vmrest drain_src drest 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save clk_i i(vm1) i(vm2) i(vm4) i(vm8) i(vmdd) vdd_chain
+save clk_i i(vm1) i(vm2) i(vm4) i(vm8) i(vmdd) vdd_chain pulse
 * nine clk_i edges for the eight-cycle window of the post; steps up to 2 ps, but a 1 ps print
 * step, because a 2 ps one stopped one ss_cold sample at its first step
 tran 1p 9n 4.4n 2p
@@ -50,7 +50,10 @@ let i1 = i(vm1)
 let i2 = i(vm2)
 let i4 = i(vm4)
 let i8 = i(vm8)
-wrdata pulse.dat clk_i i1 i2 i4 i8
+let vpulse = v(pulse)
+let vchain = v(vdd_chain)
+let ichain = i(vmdd)
+wrdata pulse.dat clk_i i1 i2 i4 i8 vpulse vchain ichain
 let pchain = 1000 * v(vdd_chain) * i(vmdd)
 meas tran pchain_avg avg pchain from=5n to=9n
 let pdrv_mw = pchain_avg

@@ -94,6 +94,13 @@ def mean_power(t, v, i, t_start, t_stop, cycles):
     return -float(np.mean(vs * current))
 
 
+def efficiency_pct(amplitude, supply):
+    """Carrier power into the load over the supply power, in percent."""
+    if supply <= 0:
+        raise MeasureError("supply power is not positive")
+    return 100.0 * amplitude ** 2 / (2.0 * LOAD_OHM) / supply
+
+
 def rising_steps(codes, amplitudes):
     """Steps that rise by at least half their ideal ratio: A_k / A_k-1 >= 1 + (c_k / c_k-1 - 1) / 2."""
     if len(codes) != len(amplitudes) or len(codes) < 2:
@@ -158,15 +165,35 @@ def cycle_window(edges, t_stop, cycles):
     return float(before[-cycles - 1]), float(before[-1])
 
 
-def conduction(t, i, edges, cycles):
-    """Share of the period, in percent, that i spends above half its height over the last whole cycles."""
+def last_cycles(t, v, edges, cycles):
+    """v on a dense grid over the last whole clock cycles."""
     if len(edges) < cycles + 1:
         raise MeasureError("fewer whole cycles than the window needs")
-    _, samples = resample(t, i, edges[-cycles - 1], edges[-1], cycles, CONDUCTION_SAMPLES)
+    _, samples = resample(t, v, edges[-cycles - 1], edges[-1], cycles, CONDUCTION_SAMPLES)
+    return samples
+
+
+def conduction(t, i, edges, cycles):
+    """Share of the period, in percent, that i spends above half its height over the last whole cycles."""
+    samples = last_cycles(t, i, edges, cycles)
     peak, floor = samples.max(), samples.min()
     if peak - floor <= 0:
         raise MeasureError("no current pulse")
     return float(100.0 * np.mean(samples > 0.5 * (peak + floor)))
+
+
+def width_above(t, v, level, edges, cycles):
+    """Share of the period, in percent, that v spends above a given level over the last whole cycles."""
+    above = last_cycles(t, v, edges, cycles) > level
+    if above.all() or not above.any():
+        raise MeasureError(f"the waveform never crosses {level:.4g}")
+    return float(100.0 * np.mean(above))
+
+
+def window_mean(t, v, t_start, t_stop, cycles):
+    """Mean of v over a window of whole periods."""
+    _, samples = resample(t, v, t_start, t_stop, cycles)
+    return float(np.mean(samples))
 
 
 def fundamental_ratio(t, i, edges, cycles):
@@ -293,3 +320,22 @@ def pulse_starts(t, gate, level):
     if len(starts) == 0:
         raise MeasureError("the gate never pulses")
     return starts
+
+
+def carrier_change_lsb(before, after, codes=63):
+    """Signed change of a carrier amplitude, in LSB of the amplitude before it, taken as full scale."""
+    if before <= 0:
+        raise MeasureError("no carrier before the change")
+    return (after - before) / (before / codes)
+
+
+def step_time(t, v, smallest):
+    """Time where v crosses halfway from its first to its last value, which must happen once."""
+    change = float(v[-1] - v[0])
+    if abs(change) < smallest:
+        raise MeasureError(f"no step: moves by {change:.3g}, less than {smallest:.3g}")
+    sign = 1.0 if change > 0 else -1.0
+    times = rising_edges(t, sign * v, sign * (v[0] + 0.5 * change))
+    if len(times) != 1:
+        raise MeasureError(f"crosses halfway {len(times)} times, not once")
+    return float(times[0])

@@ -14,6 +14,8 @@ WORD_CYCLES = 8
 SETTLE_CYCLES = 4
 PIN_SETTLE = 200e-12
 CENTRE_HZ = 2.0e9
+UNITS = sum(m.CELL_WEIGHTS)
+VSTEP_SMALLEST = 1e-3
 
 CODE_PINS = [f"code{k}" for k in range(6)]
 GATES = [f"g{k}" for k in range(10)]
@@ -73,13 +75,15 @@ def tx(folder):
         rf, phase = carrier(table, start, stop)
         amplitudes.append(abs(rf))
         phases.append(phase)
+        pvdd = m.mean_power(t, table["vvdd"], table["ivdd"], start, stop, WINDOW_CYCLES)
+        pvcasc = m.mean_power(t, table["vvcasc"], table["ivcasc"], start, stop, WINDOW_CYCLES)
         emit(f"pout_c{code}_dbm", m.power_dbm(abs(rf)))
-        emit(f"pvdd_c{code}_mw", 1e3 * m.mean_power(t, table["vvdd"], table["ivdd"], start, stop, WINDOW_CYCLES))
-        emit(f"pvcasc_c{code}_mw", 1e3 * m.mean_power(t, table["vvcasc"], table["ivcasc"], start, stop, WINDOW_CYCLES))
+        emit(f"pvdd_c{code}_mw", 1e3 * pvdd)
+        emit(f"pvcasc_c{code}_mw", 1e3 * pvcasc)
+        emit(f"eff_c{code}_pct", m.efficiency_pct(abs(rf), pvdd + pvcasc))
 
     start, stop = windows[-1]
     cycles = WINDOW_CYCLES
-    pout = amplitudes[-1] ** 2 / (2 * m.LOAD_OHM)
     pvdd = m.mean_power(t, table["vvdd"], table["ivdd"], start, stop, cycles)
     pvcasc = m.mean_power(t, table["vvcasc"], table["ivcasc"], start, stop, cycles)
     grid, drain = m.resample(t, table["drain"], start, stop, cycles)
@@ -91,7 +95,8 @@ def tx(folder):
     emit("pvdd_mw", 1e3 * pvdd)
     emit("pvcasc_mw", 1e3 * pvcasc)
     emit("psupply_mw", 1e3 * (pvdd + pvcasc))
-    emit("eff_pct", 100.0 * pout / (pvdd + pvcasc))
+    emit("eff_pct", m.efficiency_pct(amplitudes[-1], pvdd + pvcasc))
+    emit("drain_v1_v", abs(m.phasor(t, table["drain"], start, stop, cycles)))
     emit("ampm_deg", m.phase_spread(phases[::-1]))
     for code, phase in zip(m.STEPPED_CODES, phases):
         emit(f"phase_c{code}_deg", m.wrap_degrees(phase - phases[-1]))
@@ -158,19 +163,31 @@ def dnl(folder):
 
 def pulse(folder):
     weights = (1, 2, 4, 8)
-    table = m.load_table(folder / "pulse.dat", ["time", "clk_i", *[f"i{w}" for w in weights]])
-    m.check_time(table["time"])
+    names = ["time", "clk_i", *[f"i{w}" for w in weights], "vpulse", "vchain", "ichain"]
+    table = m.load_table(folder / "pulse.dat", names)
+    t = table["time"]
+    m.check_time(t)
     edges = clock_edges(table)
-    shares, ratios = [], []
+    start, stop = m.cycle_window(edges, edges[-1], WINDOW_CYCLES)
+    half_vdd = 0.5 * m.window_mean(t, table["vchain"], start, stop, WINDOW_CYCLES)
+    net = m.width_above(t, table["vpulse"], half_vdd, edges, WINDOW_CYCLES)
+    shares, ratios, gaps = [], [], []
     for weight in weights:
-        shares.append(m.conduction(table["time"], table[f"i{weight}"], edges, WINDOW_CYCLES))
+        shares.append(m.conduction(t, table[f"i{weight}"], edges, WINDOW_CYCLES))
         emit(f"conduction_w{weight}_pct", shares[-1])
-        ratios.append(m.fundamental_ratio(table["time"], table[f"i{weight}"], edges, WINDOW_CYCLES))
+        ratios.append(m.fundamental_ratio(t, table[f"i{weight}"], edges, WINDOW_CYCLES))
         emit(f"f0_ratio_w{weight}", ratios[-1])
+        gaps.append(shares[-1] - net)
+        emit(f"conduction_gap_w{weight}_pct", gaps[-1])
     emit("f0_ratio_min", min(ratios))
     emit("conduction_min_pct", min(shares))
     emit("conduction_max_pct", max(shares))
     emit("conduction_spread_pct", m.spread_percent(shares))
+    emit("conduction_net_pct", net)
+    emit("conduction_gap_max_pct", max(abs(gap) for gap in gaps))
+    # i(vmdd) flows from vdd into the chain, so the chain draws v * i
+    chain = m.mean_power(t, table["vchain"], -table["ichain"], start, stop, WINDOW_CYCLES)
+    emit("pvdd_unit_uw", 1e6 * chain / UNITS)
 
 
 def word(folder):
@@ -239,7 +256,37 @@ def step(folder):
     emit("step_drain_peak_v", float(table["drain"][after_up | after_down].max()))
 
 
-BENCHES = {"tx": tx, "ripple": ripple, "bw": bw, "dnl": dnl, "pulse": pulse, "word": word, "step": step}
+def vstep(folder):
+    table = m.load_table(folder / "vstep.dat", ["time", "rfout", "clk_i", "vvdd", *CODE_PINS])
+    t = table["time"]
+    m.check_time(t)
+    edges = clock_edges(table)
+    word = WORD_CYCLES * float(np.median(np.diff(edges)))
+    step_at = m.step_time(t, table["vvdd"], VSTEP_SMALLEST)
+
+    # the last cycles before the step, and the last cycles of the second word after it
+    if t[-1] < step_at + 2 * word:
+        raise m.MeasureError("record ends before the second word after the vdd step")
+    before = m.cycle_window(edges, step_at, SETTLE_CYCLES)
+    after = m.cycle_window(edges, step_at + 2 * word, SETTLE_CYCLES)
+    # the decoder puts the pins on the gates a word later
+    inside = (t >= before[0] - word) & (t <= after[1])
+    level = 0.5 * float(np.max(table["clk_i"]))
+    if np.any(m.decode_code(table, level)[inside] != 63):
+        raise m.MeasureError("code pins leave 63 around the vdd step")
+
+    carrier_before = abs(m.phasor(t, table["rfout"], *before, SETTLE_CYCLES))
+    carrier_after = abs(m.phasor(t, table["rfout"], *after, SETTLE_CYCLES))
+    vdd_mv = 1e3 * (m.window_mean(t, table["vvdd"], *after, SETTLE_CYCLES)
+                    - m.window_mean(t, table["vvdd"], *before, SETTLE_CYCLES))
+    change = m.carrier_change_lsb(carrier_before, carrier_after)
+    emit("vdd_step_mv", vdd_mv)
+    emit("carrier_step_lsb", change)
+    emit("sensitivity_lsb_per_mv", change / vdd_mv)
+
+
+BENCHES = {"tx": tx, "ripple": ripple, "bw": bw, "dnl": dnl, "pulse": pulse, "word": word, "step": step,
+           "vstep": vstep}
 
 
 def main(argv):

@@ -79,6 +79,22 @@ def test_mean_power_of_ripple_and_current_in_phase():
     assert m.mean_power(t, v, i, 0, 8 * PERIOD, 8) == pytest.approx(1.8 * 0.04 + 0.5 * 0.1 * 0.02, rel=1e-3)
 
 
+def test_window_mean():
+    t = uneven_time(10)
+    v = 1.2 + 0.1 * np.sin(2 * math.pi * F0 * t) + np.where(t > 8 * PERIOD, 0.5, 0.0)
+    assert m.window_mean(t, v, 0, 8 * PERIOD, 8) == pytest.approx(1.2, abs=2e-3)
+
+
+def test_efficiency():
+    # 1 V into 50 ohm is 10 mW
+    assert m.efficiency_pct(1.0, 0.04) == pytest.approx(25.0)
+    assert m.efficiency_pct(2.0, 0.04) == pytest.approx(100.0)
+    with pytest.raises(m.MeasureError):
+        m.efficiency_pct(1.0, 0.0)
+    with pytest.raises(m.MeasureError):
+        m.efficiency_pct(1.0, -0.04)
+
+
 # am-pm spread
 
 def test_phase_spread_both_orders():
@@ -182,6 +198,31 @@ def test_conduction_needs_a_pulse():
     edges = m.rising_edges(t, square(t), 0.6)
     with pytest.raises(m.MeasureError):
         m.conduction(t, np.zeros_like(t), edges, 8)
+
+
+def trapezoid(t, flat, peak=1.2, delay=0.3):
+    phase = ((t / PERIOD) - delay) % 1.0
+    return peak * np.clip(np.minimum(phase, flat + 0.2 - phase) / 0.1, 0.0, 1.0)
+
+
+def test_width_above_a_level():
+    t = np.linspace(0, 10 * PERIOD, 100001)
+    edges = m.rising_edges(t, square(t), 0.6)
+    # a 20% flat top with 10% edges: above 0.6 V for 30%, above 0.3 V for 35%
+    assert m.width_above(t, trapezoid(t, 0.2), 0.6, edges, 8) == pytest.approx(30.0, abs=0.02)
+    assert m.width_above(t, trapezoid(t, 0.2), 0.3, edges, 8) == pytest.approx(35.0, abs=0.02)
+    assert m.width_above(t, trapezoid(t, 0.2), 0.9, edges, 8) == pytest.approx(25.0, abs=0.02)
+
+
+def test_width_above_needs_a_crossing():
+    t = np.linspace(0, 10 * PERIOD, 10001)
+    edges = m.rising_edges(t, square(t), 0.6)
+    with pytest.raises(m.MeasureError):
+        m.width_above(t, trapezoid(t, 0.2, peak=0.5), 0.6, edges, 8)
+    with pytest.raises(m.MeasureError):
+        m.width_above(t, trapezoid(t, 0.2) + 1.0, 0.6, edges, 8)
+    with pytest.raises(m.MeasureError):
+        m.width_above(t, trapezoid(t, 0.2), 0.6, edges[:4], 8)
 
 
 def test_fundamental_ratio_of_a_quarter_pulse():
@@ -321,3 +362,35 @@ def test_segments_merge_a_code_around_a_glitch():
     t = np.array([0.0, 1.0, 1.05, 1.1, 3.0])
     code = np.array([7, 7, 15, 7, 7])
     assert m.segments(t, code, 0.2) == [(7, 0.0, 3.0)]
+
+
+# a small vdd step
+
+def test_carrier_change_both_ways():
+    lsb = 1.5 / 63
+    assert m.carrier_change_lsb(1.5, 1.5 + 3.7 * lsb) == pytest.approx(3.7)
+    assert m.carrier_change_lsb(1.5, 1.5 - 2.0 * lsb) == pytest.approx(-2.0)
+    # the LSB is that of the amplitude before the change
+    assert m.carrier_change_lsb(1.5 + 3.7 * lsb, 1.5) == pytest.approx(-3.7 * 1.5 / (1.5 + 3.7 * lsb))
+    with pytest.raises(m.MeasureError):
+        m.carrier_change_lsb(0.0, 1.0)
+
+
+def test_step_time_up_and_down():
+    t = np.linspace(0.0, 10e-9, 10001)
+    up = 1.08 + 0.01 * np.clip((t - 4e-9) / 50e-12, 0.0, 1.0)
+    assert m.step_time(t, up, 1e-3) == pytest.approx(4.025e-9, abs=1e-13)
+    down = 1.08 - 0.01 * np.clip((t - 6e-9) / 50e-12, 0.0, 1.0)
+    assert m.step_time(t, down, 1e-3) == pytest.approx(6.025e-9, abs=1e-13)
+
+
+def test_step_time_needs_one_step():
+    t = np.linspace(0.0, 10e-9, 10001)
+    with pytest.raises(m.MeasureError):
+        m.step_time(t, np.full_like(t, 1.08), 1e-3)
+    with pytest.raises(m.MeasureError):
+        m.step_time(t, 1.08 + 0.0005 * (t > 4e-9), 1e-3)
+    # up, back down and up again
+    twice = 1.08 + 0.01 * ((t > 3e-9) & (t < 5e-9) | (t > 7e-9))
+    with pytest.raises(m.MeasureError):
+        m.step_time(t, twice, 1e-3)

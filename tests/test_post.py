@@ -86,6 +86,23 @@ def test_tx_vdd_power_per_code(tmp_path, capsys):
     assert values["pvdd_c63_mw"] == pytest.approx(1.2 * 11.3, rel=1e-3)
     assert values["pvdd_mw"] == pytest.approx(values["pvdd_c63_mw"], rel=1e-6)
     assert values["pvcasc_c8_mw"] == pytest.approx(1.8 * 40, rel=1e-3)
+    # carrier power over vdd plus vcasc power, code by code
+    assert values["eff_c8_pct"] == pytest.approx(100 * 0.2 ** 2 / 100 / (1.2 * 5.8e-3 + 0.072), rel=5e-3)
+    assert values["eff_c63_pct"] == pytest.approx(100 * 1.575 ** 2 / 100 / (1.2 * 11.3e-3 + 0.072), rel=5e-3)
+    assert values["eff_c63_pct"] == pytest.approx(values["eff_pct"], rel=1e-6)
+
+
+def test_tx_drain_fundamental_at_code_63(tmp_path, capsys):
+    columns = stepped_record(lambda c: 0.025 * c, lambda c: 0.0)
+    code = sum(((columns[f"code{k}"] > 0.6).astype(int) << k) for k in range(6))
+    t = columns["time"]
+    lagged = code[np.searchsorted(t, np.maximum(t - LATENCY * PERIOD, 0.0))]
+    # the drain swing follows the code, with a second harmonic that the fundamental leaves out
+    swing = 0.5 + 0.01 * lagged
+    columns["drain"] = 1.8 - swing * np.cos(2 * math.pi * F0 * t - 1.0) + 0.2 * np.cos(4 * math.pi * F0 * t)
+    write(tmp_path / "tx.dat", columns)
+    assert post.main(["post", "tx", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["drain_v1_v"] == pytest.approx(1.13, abs=0.003)
 
 
 def test_tx_dead_cells(tmp_path, capsys):
@@ -154,12 +171,23 @@ def test_word_counts_a_mixed_cycle(tmp_path, capsys):
     assert figures(capsys.readouterr().out)["runts"] == 1
 
 
-def test_pulse_conduction_per_weight(tmp_path, capsys):
+def pulse_record(duties, net_flat, net_peak=1.2):
+    """Twelve cycles; the cell currents have the given duties, and the pulse net rises and falls
+    over a tenth of a cycle each, with net_flat of a cycle at net_peak between, from 0.3 of a cycle
+    after clk_i. The chain sits at 1.2 V and draws 25.2 mA over the last eight cycles."""
     t = np.linspace(0, 12 * PERIOD, 12 * 1000 + 1)
+    phase = ((t / PERIOD) - 0.3) % 1.0
     columns = {"time": t, "clk_i": np.where((t / PERIOD) % 1.0 < 0.5, 1.2, 0.0)}
-    for weight, duty in ((1, 0.24), (2, 0.25), (4, 0.25), (8, 0.26)):
-        columns[f"i{weight}"] = np.where(((t / PERIOD) - 0.3) % 1.0 < duty, 2.5e-3 * weight, 0.0)
-    write(tmp_path / "pulse.dat", columns)
+    for weight, duty in zip((1, 2, 4, 8), duties):
+        columns[f"i{weight}"] = np.where(phase < duty, 2.5e-3 * weight, 0.0)
+    columns["vpulse"] = net_peak * np.clip(np.minimum(phase, net_flat + 0.2 - phase) / 0.1, 0.0, 1.0)
+    columns["vchain"] = np.full_like(t, 1.2)
+    columns["ichain"] = np.where(t < 3 * PERIOD, 0.05, 0.0252)
+    return columns
+
+
+def test_pulse_conduction_per_weight(tmp_path, capsys):
+    write(tmp_path / "pulse.dat", pulse_record((0.24, 0.25, 0.25, 0.26), 0.17))
     assert post.main(["post", "pulse", str(tmp_path)]) == 0
     values = figures(capsys.readouterr().out)
     assert values["conduction_w1_pct"] == pytest.approx(24.0, abs=0.1)
@@ -171,6 +199,68 @@ def test_pulse_conduction_per_weight(tmp_path, capsys):
     assert values["f0_ratio_w1"] == pytest.approx(ratio(0.24), rel=2e-3)
     assert values["f0_ratio_w8"] == pytest.approx(ratio(0.26), rel=2e-3)
     assert values["f0_ratio_min"] == pytest.approx(ratio(0.26), rel=2e-3)
+    # the net is above 0.6 V for its 17% flat top and half of each 10% edge
+    assert values["conduction_net_pct"] == pytest.approx(27.0, abs=0.05)
+    assert values["conduction_gap_w1_pct"] == pytest.approx(-3.0, abs=0.15)
+    assert values["conduction_gap_w2_pct"] == pytest.approx(-2.0, abs=0.15)
+    assert values["conduction_gap_w8_pct"] == pytest.approx(-1.0, abs=0.15)
+    assert values["conduction_gap_max_pct"] == pytest.approx(3.0, abs=0.15)
+    # 1.2 V at 25.2 mA over the last eight cycles, over 63 units
+    assert values["pvdd_unit_uw"] == pytest.approx(1e6 * 1.2 * 0.0252 / 63, rel=1e-3)
+
+
+def test_pulse_gap_largest_either_way(tmp_path, capsys):
+    write(tmp_path / "pulse.dat", pulse_record((0.24, 0.25, 0.25, 0.26), 0.13))
+    assert post.main(["post", "pulse", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["conduction_net_pct"] == pytest.approx(23.0, abs=0.05)
+    assert values["conduction_gap_w1_pct"] == pytest.approx(1.0, abs=0.15)
+    assert values["conduction_gap_w8_pct"] == pytest.approx(3.0, abs=0.15)
+    assert values["conduction_gap_max_pct"] == pytest.approx(3.0, abs=0.15)
+    # a large gap of one sign beside a small one of the other
+    write(tmp_path / "pulse.dat", pulse_record((0.26, 0.25, 0.25, 0.22), 0.155))
+    assert post.main(["post", "pulse", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["conduction_gap_w1_pct"] == pytest.approx(0.5, abs=0.15)
+    assert values["conduction_gap_w8_pct"] == pytest.approx(-3.5, abs=0.15)
+    assert values["conduction_gap_max_pct"] == pytest.approx(3.5, abs=0.15)
+
+
+def test_pulse_net_width_at_half_vdd(tmp_path, capsys):
+    # a net that peaks at 0.9 V under a 1.2 V chain with ripple: the width is read at 0.6 V, not at
+    # half the net's own swing (30%) nor at half the chain's peak (25.6%)
+    columns = pulse_record((0.24, 0.25, 0.25, 0.26), 0.2, net_peak=0.9)
+    columns["vchain"] = 1.2 + 0.1 * np.sin(2 * math.pi * 3 * F0 * columns["time"])
+    write(tmp_path / "pulse.dat", columns)
+    assert post.main(["post", "pulse", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["conduction_net_pct"] == pytest.approx(100 * (0.2 + 0.2 * (1 - 0.6 / 0.9)), abs=0.05)
+    assert values["pvdd_unit_uw"] == pytest.approx(1e6 * 1.2 * 0.0252 / 63, rel=1e-3)
+
+
+def test_pulse_power_is_drawn_by_the_chain(tmp_path, capsys):
+    # current out of the chain is power given back, so the figure turns negative
+    columns = pulse_record((0.25, 0.25, 0.25, 0.25), 0.15)
+    columns["ichain"] = -columns["ichain"]
+    write(tmp_path / "pulse.dat", columns)
+    assert post.main(["post", "pulse", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["pvdd_unit_uw"] == pytest.approx(-1e6 * 1.2 * 0.0252 / 63, rel=1e-3)
+
+
+def test_pulse_net_faults_fail(tmp_path):
+    assert post.main(["post", "pulse", str(tmp_path)]) == 1
+    for name in ("vpulse", "vchain", "ichain"):
+        columns = pulse_record((0.25, 0.25, 0.25, 0.25), 0.15)
+        del columns[name]
+        write(tmp_path / "pulse.dat", columns)
+        assert post.main(["post", "pulse", str(tmp_path)]) == 1
+    columns = pulse_record((0.25, 0.25, 0.25, 0.25), 0.15)
+    columns["vchain"][5000] = np.nan
+    write(tmp_path / "pulse.dat", columns)
+    assert post.main(["post", "pulse", str(tmp_path)]) == 1
+    # a net that never reaches half vdd
+    write(tmp_path / "pulse.dat", pulse_record((0.25, 0.25, 0.25, 0.25), 0.15, net_peak=0.5))
+    assert post.main(["post", "pulse", str(tmp_path)]) == 1
 
 
 def test_bandwidth_from_one_stepped_record(tmp_path, capsys):
@@ -315,3 +405,74 @@ def test_step_needs_the_full_scale_sequence(tmp_path):
     assert post.main(["post", "step", str(tmp_path)]) == 1
     write(tmp_path / "step.dat", {name: value for name, value in step_record(0.0, 0.0).items() if name != "gate"})
     assert post.main(["post", "step", str(tmp_path)]) == 1
+
+
+def vstep_record(change_lsb, step_v, cycles=48):
+    """Code 63 on the pins from cycle 2; vdd at 1.08 V steps by step_v over 0.1 of a cycle from cycle
+    24.53. The carrier is 1.5 V, 10% higher before cycle 16, and change_lsb LSB away from 1.5 V
+    from the step on, with 2 LSB more over the first word after the step and 1 LSB more after the
+    second."""
+    t = np.arange(cycles * 100 + 1) * PERIOD / 100
+    cycle = t / PERIOD
+    lsb = 1.5 / 63
+    amplitude = np.where(cycle < 16, 1.65, 1.5)
+    amplitude = np.where(cycle >= 24.58, 1.5 + change_lsb * lsb, amplitude)
+    amplitude = amplitude + np.where((cycle >= 24.58) & (cycle < 32.58), 2 * lsb, 0.0)
+    amplitude = amplitude + np.where(cycle >= 40.58, lsb, 0.0)
+    columns = {"time": t, "rfout": amplitude * np.sin(2 * math.pi * cycle + 0.4),
+               "clk_i": np.where(cycle % 1.0 < 0.5, 1.2, 0.0),
+               "vvdd": 1.08 + step_v * np.clip((cycle - 24.53) / 0.1, 0.0, 1.0)}
+    for k in range(6):
+        columns[f"code{k}"] = np.where(cycle >= 2, 1.08, 0.0)
+    return columns
+
+
+def test_vstep_carrier_up(tmp_path, capsys):
+    write(tmp_path / "vstep.dat", vstep_record(3.7, 0.007))
+    assert post.main(["post", "vstep", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["vdd_step_mv"] == pytest.approx(7.0, abs=1e-3)
+    assert values["carrier_step_lsb"] == pytest.approx(3.7, abs=0.01)
+    assert values["sensitivity_lsb_per_mv"] == pytest.approx(3.7 / 7.0, abs=0.002)
+
+
+def test_vstep_carrier_down(tmp_path, capsys):
+    write(tmp_path / "vstep.dat", vstep_record(-2.0, 0.01))
+    assert post.main(["post", "vstep", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["vdd_step_mv"] == pytest.approx(10.0, abs=1e-3)
+    assert values["carrier_step_lsb"] == pytest.approx(-2.0, abs=0.01)
+    assert values["sensitivity_lsb_per_mv"] == pytest.approx(-0.2, abs=0.002)
+
+
+def test_vstep_vdd_down(tmp_path, capsys):
+    write(tmp_path / "vstep.dat", vstep_record(-3.7, -0.01))
+    assert post.main(["post", "vstep", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["vdd_step_mv"] == pytest.approx(-10.0, abs=1e-3)
+    assert values["carrier_step_lsb"] == pytest.approx(-3.7, abs=0.01)
+    assert values["sensitivity_lsb_per_mv"] == pytest.approx(0.37, abs=0.002)
+
+
+def test_vstep_faults_fail(tmp_path):
+    assert post.main(["post", "vstep", str(tmp_path)]) == 1
+    # no step, or one under a millivolt
+    for step_v in (0.0, 0.0005):
+        write(tmp_path / "vstep.dat", vstep_record(3.7, step_v))
+        assert post.main(["post", "vstep", str(tmp_path)]) == 1
+    # a record that ends inside the second word after the step
+    write(tmp_path / "vstep.dat", vstep_record(3.7, 0.01, cycles=39))
+    assert post.main(["post", "vstep", str(tmp_path)]) == 1
+    columns = vstep_record(3.7, 0.01)
+    del columns["vvdd"]
+    write(tmp_path / "vstep.dat", columns)
+    assert post.main(["post", "vstep", str(tmp_path)]) == 1
+    columns = vstep_record(3.7, 0.01)
+    columns["rfout"][3000] = np.inf
+    write(tmp_path / "vstep.dat", columns)
+    assert post.main(["post", "vstep", str(tmp_path)]) == 1
+    # code 31 on the pins over the word before the step
+    columns = vstep_record(3.7, 0.01)
+    columns["code5"] = np.where((columns["time"] > 18 * PERIOD) & (columns["time"] < 22 * PERIOD), 0.0, 1.08)
+    write(tmp_path / "vstep.dat", columns)
+    assert post.main(["post", "vstep", str(tmp_path)]) == 1
