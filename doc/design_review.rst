@@ -403,3 +403,127 @@ and the bleeder resistor moved in scratch copies.
      - Low
      - The pending figures are restated from the whole run.
      - Whole ``signoff run``
+
+Review of the drawn array
+-------------------------
+
+The design of commit 20bdbcf (drawn and extracted array, 2f0 trap, driver bleeders) was run whole
+on a clean clone and read as waveforms, and scratch runs of the pulse bench probed one weight-8
+cell at tt and ss_hot on the schematic array with the extracted wire loads added. A fresh reading
+of the efficiency budget against those waveforms found C6 to C10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - C1
+     - After the switch gate falls the unit current decays over about 300 ps while the cascode
+       source (about 170 fF) climbs from 0.30 to 0.62 V, so 24% of the charge flows outside the
+       pulse. I(f0)/Idc is 1.37 to 1.44 against 1.6 needed at ss_hot.
+     - Blocks efficiency
+     - Three variants of the unit and drive on a one-unit probe reached 1.52 to 1.54 at ss_hot
+       (``doc/failures/unit_probe.rst``). The row stays pending.
+     - ``pulse`` at every corner (``f0_ratio_w1`` to ``f0_ratio_w8``, row ``unit_f0_ratio``)
+   * - C2
+     - The switch turns on near the top of its gate swing, so the cell loses 4 to 11 points of
+       the 31 to 33% pulse net and each cell's weight follows its own threshold at ss.
+     - Blocks pout and ``dnl_model``
+     - Not reached. The gap is now printed per weight.
+     - ``pulse`` (``conduction_net_pct``, ``conduction_gap_w1_pct`` to ``conduction_gap_w8_pct``);
+       ``model_dnl``
+   * - C3
+     - The carrier follows vdd at ss_cold, and the bleeders that answer it hold vdd power near
+       49 mW at code 8 against 32.5 mW at code 63.
+     - Back-off efficiency
+     - Sensitivity printed. The bleeders stay until it is about ten times lower.
+     - ``vstep`` at ss_cold (stretch row ``vdd_sensitivity``); ``tx`` (``eff_c16_pct``,
+       ``eff_c32_pct``)
+   * - C4
+     - Switch gates, drivers and pulse generator take 42.3 mW at ff_hot, 34% of the supply.
+     - Blocks efficiency
+     - Switch narrowed from 44 to 36 um a unit by its own overdrive, drivers scaled by 0.82.
+     - ``unit`` at ss_hot (row ``switch_drop``); ``tx`` (``pvdd_mw``); ``pulse``
+       (``pvdd_unit_uw``)
+   * - C5
+     - About half of the 1.27 dB match and choke loss is the choke resonating 4.7 pF of drain.
+     - Costs efficiency
+     - Left to the step that sets the load. The row stays pending.
+     - ``match`` at every corner (row ``match_loss``)
+   * - C6
+     - The budget read the swing from the drain minimum. The DFT gives V1 of 0.71 V at ss_hot, so
+       13 dBm at ss needs 56 mA of fundamental, and the fundamental at ff_hot over ss_hot may be
+       1.18 at most (1.36 now).
+     - Blocks pout at ss
+     - The drain's fundamental is now printed. The load is left to the next step.
+     - ``tx`` (``drain_v1_v``) at every corner
+   * - C7
+     - After a 0 to 63 step the drain minimum falls a further 0.10 to 0.12 V for two cycles.
+     - Blocks ``step_headroom`` if the load is raised
+     - The settled minimum at ss is to be held near 0.61 V when the load is set.
+     - ``step`` (rows ``step_headroom``, ``step_drain_peak``)
+   * - C8
+     - The switch gate alone takes 57 fF at ff_hot, and no probe had shown 1.6 on the drawn gate
+       load at ss_hot.
+     - Blocks efficiency at ss
+     - Probe run before the array changed. It reached 1.52 to 1.54, so the row is recorded as out of
+       reach by three attempts.
+     - ``pulse`` and ``tx`` at ss_hot; ``doc/failures/unit_probe.rst``
+   * - C9
+     - A bias loop on the mean unit current reads zero in reset and its 150 pF plant settles in
+       about 72 ns, so tx would read code 63 with 41% of the start error left.
+     - Blocks ``step_settle`` and tx run time
+     - Not built.
+     - None run
+   * - C10
+     - The bleeders are off at code 63, so removing them gains nothing at the row's code, and
+       without them step_settle was 4.74 LSB at ss_cold.
+     - Blocks ``step_settle``
+     - Kept, because the vdd sensitivity is not ten times lower.
+     - ``step`` at every corner
+
+Review of the narrower switch
+-----------------------------
+
+The second pass on the unit and its drive (``doc/output_stage.rst``, "Unit and drive, second
+pass") was read by one fresh reader with only the specification and that plan. It ran the unit,
+pulse, tx, step, word, dnl and reset benches on the planned schematic at the worst corner of each
+case, with and without the drawn wire loads added in copies of the decks. The switch drop (0.073
+to 0.075 V at ss_hot over four mismatch samples), the tail, the step, word changes at both decoder
+delays, the full-scale spread (2.58% at ss_cold), reset and the run time of tx (212 to 229 s) were
+found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - E1
+     - The narrower switch lowers the unit's peak current, so I(f0) a unit falls from 0.871 to
+       0.860 mA at tt, and output power from 13.03 to 12.92 dBm at tt and from 13.31 to
+       13.17 dBm at ff_hot (schematic with wire loads). The plan compared only I(f0)/Idc.
+     - Costs margin on the pending ``pout`` row
+     - Kept, because efficiency rises at every corner. The budget now carries the power change
+       (0.11 dB at tt and 0.15 dB at ff_hot on the extracted array, none at the slow corners).
+     - ``tx`` at every corner (rows ``pout``, ``efficiency``)
+   * - E2
+     - The budget table took the saving of the 34 um probe (about 17.5% of the chain power)
+       instead of the planned 36 um (13 to 14%), so it stated 0.7 to 1.0 points of efficiency
+       where tx with wire loads gives 0.56 to 0.61.
+     - Low
+     - The table is restated from tx on the redrawn array (0.7 to 0.9 points).
+     - ``tx`` at every corner (``pvdd_mw``, ``eff_pct``)
+   * - E3
+     - The netlist still gave the switch as 0.08 V at 2.54 mA at ss_hot, against 0.073 V at
+       1.59 mA from the unit bench.
+     - Low
+     - Comment corrected.
+     - ``unit`` at ss_hot (row ``switch_drop``)

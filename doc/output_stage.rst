@@ -27,14 +27,15 @@ from the drain, and vbn no longer sees the current source's gate charge.
      - 120 um / 0.45 um, 12 fingers
      - vcg
    * - switch, sg13_lv_nmos
-     - 44 um / 0.13 um, 8 fingers
+     - 36 um / 0.13 um, 8 fingers
      - g<k> from the cell's driver
    * - current source, sg13_lv_nmos
      - 96 um / 0.18 um, 16 fingers
      - vbn
 
-The switch sees vdd less the current-source drop (0.11 to 0.20 V), so it is 44 um wide instead of
-32 um to keep the drop at 0.08 V or less at ss_hot. The bias replica is a quarter of a unit in
+The switch sees vdd less the current-source drop (0.11 to 0.20 V). It was first widened from 32 to
+44 um for the drop at ss_hot, and is now 36 um, the width that its own overdrive needs for 0.073 V
+at ss_hot (see the second pass below). The bias replica is a quarter of a unit in
 the same order, with its switch held on. A 5:20 pmos mirror feeds it 400 uA from the 100 uA iref,
 so a unit carries 1.6 mA. Its cascode is 40 um in four fingers (a third of a unit), because the
 lower current density offsets the threshold drop that the array cascode sees at its higher drain
@@ -111,3 +112,90 @@ carries 7.8 pF of decoupling a unit, and the gate path is scaled by weight plus 
 every word change whole at ss_hot, but the cells conduct 23.6 to 29.1% of the period at the slow
 corners and 31 to 35% at tt, which is outside 25 +- 1%. A conduction loop was planned and
 reviewed but not built (``doc/failures/conduction_attempts.rst``).
+
+Unit and drive, second pass
+---------------------------
+
+The drawn array gives the unit's drain current an I(f0)/Idc of 1.37 to 1.44, against 1.6 that 28%
+at ss needs. A one-unit probe (the ``pulse`` bench with the schematic array and the drawn wire
+loads, 9 fF a unit on each switch gate, 20 fF a unit on each cascode source and 0.44 pF on the
+drain) was used to try seven changes of the unit and its drive at the four corners before any
+change of the array. None reached 1.6 at ss_hot (``doc/failures/unit_probe.rst``). At ss_hot
+the pulse net, the NAND output and the switch gate each take about 100 ps from 10 to 90%, a
+fifth of the period, so the cell current is close to a triangle there. Every change that cut
+the tail after turn-off (a clamp on the cascode source, a faster fall) also narrowed the
+slow-corner conduction from 25% to between 15 and 23%, because the stage that drives it is
+slowed or the tail no longer counts toward the width at half height. The best ss_hot figures
+were 1.52 to 1.54.
+
+The unit therefore keeps its stack, and this pass takes drive energy out of it instead. The unit
+bench shows 0.059 V across the switch at ss_hot against the 0.08 V row, so the switch is
+narrowed to the width that its own overdrive needs, and the drivers follow it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Before
+     - Planned
+   * - switch, sg13_lv_nmos, a unit
+     - 44 um / 0.13 um, 8 fingers
+     - 36 um / 0.13 um, 8 fingers
+   * - replica switch in gumra_bias (a quarter unit)
+     - 11 um
+     - 9 um
+   * - driver gate path scale
+     - weight + 0.25
+     - 0.82 (weight + 0.25)
+   * - cascode, current source, pulse generator, bleeders, bias
+     - unchanged
+     - unchanged
+
+On the probe the switch at 34 um with the drivers scaled by 0.77 gave the same I(f0)/Idc
+(1.47 to 1.54) and conduction (23.4 to 32.2%) as before, with 18% less vdd power in the pulse
+generator and drivers (20.3 against 24.6 mW at tt, 14.8 against 17.7 mW at ss_hot, 26.7 against
+32.6 mW at ff_hot), and 0.077 V across the switch at ss_hot. The planned 36 um keeps about 5 mV
+more margin to the row.
+
+Budget at code 63, extracted array. The figures before the change are from the whole sign-off
+run of commit 20bdbcf, and those after it from ``signoff sim signoff/gumra.toml tx`` at each
+corner on the redrawn array. The narrower switch also lowers the unit's peak current a little, so
+output power falls by up to 0.15 dB where the drain is not limited.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - vdd power before / after (mW)
+     - 32.5 / 27.9
+     - 23.5 / 20.5
+     - 23.0 / 20.1
+     - 42.3 / 36.2
+   * - output power before / after (dBm)
+     - 13.47 / 13.36
+     - 11.26 / 11.29
+     - 10.76 / 10.78
+     - 14.02 / 13.87
+   * - efficiency before / after (%)
+     - 21.1 / 21.9
+     - 17.9 / 18.8
+     - 16.3 / 17.1
+     - 20.5 / 21.2
+   * - unit I(f0)/Idc, lowest weight, before / after
+     - 1.38 / 1.39
+     - 1.44 / 1.45
+     - 1.37 / 1.38
+     - 1.39 / 1.40
+   * - needed for the efficiency row
+     - 28%
+     - 28%
+     - 28%
+     - 28%
+
+The efficiency and output-power rows stay out of reach with this unit. The next step is the load
+and the current over corners, and the drive edges at the slow corners stay the limit for the
+unit's fundamental.

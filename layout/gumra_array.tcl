@@ -1,6 +1,6 @@
 # unit device sizes: model, total w and l (um), fingers
 set cc {sg13_hv_nmos 120 0.45 12}
-set sw {sg13_lv_nmos 44 0.13 8}
+set sw {sg13_lv_nmos 36 0.13 8}
 set cs {sg13_lv_nmos 96 0.18 16}
 
 # slice width, device centre and track width (um)

@@ -17,7 +17,7 @@ xpout rd pd vdd vdd sg13_lv_pmos w=16u l=2u ng=2 m=20
 * the cascode is a third of a unit, not a quarter: the lower density offsets
 * the threshold drop that the array cascode sees at its higher drain voltage
 xrcc rd vcg rc vss sg13_hv_nmos w=40u l=0.45u ng=4 m=1
-xrsw rc vdd rs vss sg13_lv_nmos w=11u l=0.13u ng=2 m=1
+xrsw rc vdd rs vss sg13_lv_nmos w=9u l=0.13u ng=2 m=1
 xrcs rs rd vss vss sg13_lv_nmos w=24u l=0.18u ng=4 m=1
 
 * vbn isolation of about 50 ohm, for an 8 ns time constant, and decoupling

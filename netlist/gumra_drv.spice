@@ -5,8 +5,8 @@
 * the drawn switch-gate wire is about 8 fF a unit plus a few fF, so the gate path
 * is scaled by weight plus 0.25 (set on the extracted array's drain current) to give
 * every cell nearly the same gate waveform; two fingers a weight keep the drain
-* junction per micron equal
-.param scale={weight+0.25}
+* junction per micron equal; 0.82 follows the switch from 44 to 36 um
+.param scale={0.82*(weight+0.25)}
 
 * local pulse complement for the latch
 xnk pulse_b pulse vss vss sg13_lv_nmos w=1u l=0.13u
@@ -33,14 +33,14 @@ xpf q pulse_b x vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * nand, en input next to the output; with pulse there, the stack node charged up
 * while en was low and slowed the first pulse after a word step at ss_hot
-* about 10 fF of pulse input a unit, fanout near 3 into the output inverter
+* about 8 fF of pulse input a unit, fanout near 3 into the output inverter
 xne gate_b q mid vss sg13_lv_nmos w={3e-6*scale} l=0.13u ng={2*weight}
 xna mid pulse vss vss sg13_lv_nmos w={3e-6*scale} l=0.13u ng={2*weight}
 xpa gate_b pulse vdd vdd sg13_lv_pmos w={3e-6*scale} l=0.13u ng={2*weight}
 * only holds gate_b high while en is low
 xpe gate_b q vdd vdd sg13_lv_pmos w={0.6e-6*scale} l=0.13u ng={2*weight}
 
-* switch-gate inverter, about 100 fF of switch gate and wire a unit
+* switch-gate inverter, about 80 fF of switch gate and wire a unit
 * the pmos sets the turn-on edge, which the cell current follows only near the
 * top of the swing; the nmos sets the turn-off edge and with it the conduction
 xno g gate_b vss vss sg13_lv_nmos w={6e-6*scale} l=0.13u ng={2*weight}
