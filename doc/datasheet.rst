@@ -9,8 +9,9 @@ drain drives an L-match with a series trap at 2f0 into 50 ohm. The phase of the 
 phase of the clocks, which the IP takes as given, and the bias, not the supply, sets the current.
 
 The figures below are from the extracted array (gumra_array drawn in Magic, capacitance only)
-inside the schematics of the other blocks, unless a row says model. The IP is not signed off: the
-sign-off run ends in SIGNOFF OPEN, and the limits that are missed are listed under Limitations.
+inside the schematics of the other blocks, unless a row says model. They come from the CI run of
+commit 03fe509 unless a section names an earlier run. The IP is not signed off: the sign-off run
+ends in SIGNOFF OPEN, and the limits that are missed are listed under Limitations.
 
 .. code-block:: text
 
@@ -103,10 +104,13 @@ Results
 -------
 
 The table gives every row of the specification and the project's own rows, from the CI run of
-commit 6fe1f49: ``.ci/run`` on a clean clone, one whole ``signoff run signoff/gumra.toml`` with fixed
+commit 03fe509: ``.ci/run`` on a clean clone, one whole ``signoff run signoff/gumra.toml`` with fixed
 seeds. Power, efficiency and the drain voltages are at code 63 unless a row says otherwise. Rows
 marked model come from the model fitted at that corner, and the rest from the transistors with the
-extracted array. The DNL rows give the worst of 30 fixed-seed mismatch samples.
+extracted array. The DNL rows give the worst of 30 fixed-seed mismatch samples. The run's own
+table (``spec/table.md`` in its folder) marks a row as met or missed on the schematic where its
+bench also holds the kit's sg13g2_buf_1, which has no extracted layout. The array in those benches
+is the extracted one.
 
 .. list-table::
    :header-rows: 1
@@ -120,45 +124,45 @@ extracted array. The DNL rows give the worst of 30 fixed-seed mismatch samples.
      - Bench
    * - Output power at code 63 (dBm)
      - at least 13
-     - 13.47
-     - 11.26
-     - 10.76
-     - 14.02
+     - 13.36
+     - 11.29
+     - 10.78
+     - 13.87
      - tx
    * - Efficiency, all supplies (%)
      - at least 28
-     - 21.1
-     - 17.9
-     - 16.3
-     - 20.5
+     - 21.9
+     - 18.8
+     - 17.1
+     - 21.2
      - tx
    * - Total supply power (mW)
      - at most 110 at tt
-     - 105.7
-     - 74.8
-     - 72.9
-     - 123.0
+     - 99.3
+     - 71.7
+     - 69.8
+     - 114.9
      - tx
    * - vdd / vcasc power (mW)
      -
-     - 32.5 / 73.1
-     - 23.5 / 51.3
-     - 23.0 / 49.9
-     - 42.3 / 80.7
+     - 27.9 / 71.3
+     - 20.5 / 51.2
+     - 20.1 / 49.6
+     - 36.2 / 78.7
      - tx
    * - AM-PM, codes 8 to 63 (deg)
      - at most 12
-     - 3.70
-     - 7.18
-     - 6.03
-     - 2.53
+     - 3.08
+     - 7.05
+     - 6.07
+     - 2.21
      - tx
    * - Drain minimum while conducting (V)
      - at least 0.48
-     - 0.744
-     - 0.748
-     - 0.792
-     - 0.770
+     - 0.739
+     - 0.739
+     - 0.787
+     - 0.797
      - tx
    * - Drain peak (V)
      - at most 3.3
@@ -166,6 +170,13 @@ extracted array. The DNL rows give the worst of 30 fixed-seed mismatch samples.
      - 2.42
      - 2.38
      - 3.02
+     - tx
+   * - Drain fundamental at f0, amplitude (V)
+     -
+     - 1.01
+     - 0.757
+     - 0.714
+     - 1.13
      - tx
    * - Rising steps over codes 8 to 63
      - at least 7
@@ -176,94 +187,101 @@ extracted array. The DNL rows give the worst of 30 fixed-seed mismatch samples.
      - tx
    * - Settling in the first word after a 0 to 63 or 63 to 0 step (LSB)
      - at most 0.5
+     - 0.24
+     - 0.07
+     - 0.07
      - 0.26
-     - 0.18
-     - 0.25
-     - 0.29
      - step
    * - Drain minimum / peak after the step (V)
      - 0.48 / 3.3
-     - 0.631 / 2.79
-     - 0.649 / 2.46
-     - 0.676 / 2.42
-     - 0.699 / 3.05
+     - 0.625 / 2.80
+     - 0.629 / 2.48
+     - 0.679 / 2.42
+     - 0.712 / 3.05
      - step
+   * - Carrier change for a 10 mV vdd step at code 63 (LSB a mV, stretch)
+     - at most 0.037
+     -
+     - 0.089
+     -
+     -
+     - vstep
    * - Ripple sideband, 50 mV at 50 MHz on vcasc (dBc)
      - at most -40
      - -49.8
      - -46.9
-     - -47.0
-     - -51.2
+     - -47.3
+     - -51.7
      - ripple
    * - Worst DC DNL over 30 samples (LSB)
      - at most 0.5
-     - 0.367
-     - 0.426
-     - 0.283
-     - 0.263
+     - 0.365
+     - 0.419
+     - 0.276
+     - 0.261
      - dnl
    * - Full-scale spread, 1 sigma / mean
      - at most 0.03
      - 0.024
-     - 0.027
-     - 0.020
+     - 0.026
+     - 0.019
      - 0.020
      - dnl
    * - Worst carrier DNL over 30 samples (LSB, model)
      - at most 0.5
-     - 0.470
-     - 0.554
-     - 0.550
-     - 0.380
+     - 0.426
+     - 0.515
+     - 0.523
+     - 0.359
      - model_dnl
    * - Model against transistors, power (dB)
      - at most 0.5
-     - 0.45
-     - 0.22
-     - 0.22
+     - 0.42
+     - 0.29
+     - 0.28
      - 0.39
      - model
    * - Model against transistors, phase (deg)
      - at most 3
-     - 1.49
-     - 1.27
-     - 0.99
-     - 2.04
+     - 1.35
+     - 1.15
+     - 0.91
+     - 1.89
      - model
    * - EVM, 16-QAM polar record (dB, model, stretch)
      - at most -25
-     - -37.1
-     - -34.4
-     - -36.6
-     - -39.9
+     - -37.4
+     - -33.5
+     - -35.6
+     - -40.4
      - evm
-   * - Conduction, lowest to highest weight (%)
+   * - Conduction, lowest to highest over the weights (%)
      - 24 to 26
-     - 31.4 to 35.0
-     - 23.6 to 25.5
-     - 24.3 to 29.0
-     - 27.4 to 32.6
+     - 31.2 to 34.9
+     - 23.3 to 26.1
+     - 24.0 to 29.2
+     - 29.3 to 32.1
      - pulse
    * - Unit I(f0)/Idc, worst weight
      - at least 1.7
-     - 1.38
-     - 1.44
-     - 1.37
      - 1.39
+     - 1.45
+     - 1.38
+     - 1.40
      - pulse
    * - Drain load at f0 (ohm)
      -
-     - 17.9 - j0.8
+     - 17.9 - j0.7
      - 16.4 - j1.2
-     - 16.3 - j1.2
+     - 16.3 - j1.1
      - 19.5 + j0.3
      - match
    * - Drain impedance at 2f0 / 3f0 (ohm)
      - 3f0 at most 15
      - 1.9 / 9.6
-     - 5.0 / 9.1
      - 5.0 / 9.2
-     - 3.8 / 10.3
+     - 5.0 / 9.2
+     - 3.8 / 10.4
      - match
    * - Match and choke loss (dB)
      - at most 1.2
@@ -281,16 +299,16 @@ extracted array. The DNL rows give the worst of 30 fixed-seed mismatch samples.
      - word
    * - Array current in reset, clocks stopped high (mA)
      - at most 0.1
-     - 0.034
+     - 0.032
      -
-     - 0.052
-     - 0.039
+     - 0.049
+     - 0.036
      - reset
    * - Switch drop at full current (V)
      - at most 0.08
      -
      -
-     - 0.059
+     - 0.073
      -
      - unit
    * - 1 dB bandwidth (MHz, stretch)
@@ -304,7 +322,63 @@ extracted array. The DNL rows give the worst of 30 fixed-seed mismatch samples.
 The corners are those of the specification: tt (1.2 V, 1.8 V, 25 C), ss_cold (1.08 V, 1.62 V,
 -20 C), ss_hot (1.08 V, 1.62 V, 85 C) and ff_hot (1.32 V, 1.98 V, 85 C), with the slow and fast
 resistor, capacitor and HBT corners at ss and ff. At tt the carrier can move from 1.8 to 2.2 GHz
-with the drain between 0.65 and 2.82 V and the power within 0.25 dB (bw bench).
+with the drain between 0.65 and 2.83 V and the power within 0.27 dB (bw bench).
+
+The crossed corners of ``make crossed`` (``doc/crossed_corners.rst``) were run on the design before
+the switch and drivers were narrowed, and have not been rerun since.
+
+Pulse and drive
+---------------
+
+The pulse bench runs the pulse generator and the ten drivers from their own vdd branch, with every
+cell enabled, each driver loaded by its cell of the extracted array and the drains held at vcasc.
+The net's width is the share of the period that the pulse net spends above half vdd. A cell's
+conduction is the share that its drain current spends above half its height, and the table gives
+it in points of the period against the net. The vdd power is that of the pulse generator and all
+ten drivers, divided by the 63 units. The figures are from the CI run named under Results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (pulse bench)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Pulse net above half vdd (% of the period)
+     - 31.1
+     - 32.9
+     - 32.6
+     - 28.7
+   * - Conduction against the net, weight 1 (points)
+     - +3.8
+     - -6.7
+     - -3.4
+     - +3.4
+   * - Conduction against the net, weight 2 (points)
+     - +0.1
+     - -9.6
+     - -8.7
+     - +3.0
+   * - Conduction against the net, weight 4 (points)
+     - +0.3
+     - -8.7
+     - -7.9
+     - +1.5
+   * - Conduction against the net, weight 8 (points)
+     - +0.2
+     - -8.5
+     - -7.6
+     - +0.6
+   * - vdd power of the pulse generator and drivers (uW a unit)
+     - 370
+     - 277
+     - 273
+     - 475
+
+At the slow corners every cell conducts 3.4 to 9.6 points less than the net is wide, because the
+switch turns on near the top of its gate swing. At tt and ff_hot the weight-1 cell conducts 3.4 to
+3.8 points longer than the net.
 
 Back-off
 --------
@@ -312,14 +386,115 @@ Back-off
 The carrier follows the code with the AM-PM shown below, which is largest at the slow corners, where
 the rail bounce moves the pulse edges most. Supply power at back-off is set by the drivers' bleeders,
 which hold the vdd current nearly constant across word steps so that vdd does not ring. vdd power is
-therefore highest at low codes. In the tx bench of the run under Results (extracted array), at tt it is 49.3 mW at code 8 against 32.5 mW at code 63, and the
-vcasc power falls from 73.1 to 9.4 mW. Efficiency at code 32 (6 dB of back-off) is 5.7 to 7.3%.
+therefore highest at low codes. At tt it is 48.5 mW at code 8 against 27.9 mW at code 63, while the
+vcasc power falls from 71.3 to 9.2 mW. Efficiency at code 32 (6 dB of back-off) is 5.8 to 7.4%.
+The tables give efficiency, all supplies included, and vdd power at each stepped code, from the tx
+bench of the CI run named under Results (extracted array).
+
+.. list-table:: Efficiency, all supplies (%)
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 8
+     - 0.6
+     - 0.5
+     - 0.5
+     - 0.5
+   * - 16
+     - 2.1
+     - 1.8
+     - 1.7
+     - 2.0
+   * - 24
+     - 4.5
+     - 3.7
+     - 3.6
+     - 4.3
+   * - 32
+     - 7.4
+     - 6.2
+     - 5.8
+     - 7.1
+   * - 40
+     - 10.8
+     - 9.1
+     - 8.5
+     - 10.4
+   * - 48
+     - 14.5
+     - 12.2
+     - 11.3
+     - 14.0
+   * - 56
+     - 18.4
+     - 15.6
+     - 14.4
+     - 17.8
+   * - 63
+     - 21.9
+     - 18.8
+     - 17.1
+     - 21.2
+
+.. list-table:: vdd power (mW)
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 8
+     - 48.5
+     - 34.8
+     - 34.0
+     - 64.8
+   * - 16
+     - 44.6
+     - 32.9
+     - 32.1
+     - 58.4
+   * - 24
+     - 41.3
+     - 30.6
+     - 29.9
+     - 54.0
+   * - 32
+     - 38.5
+     - 28.5
+     - 27.8
+     - 50.3
+   * - 40
+     - 35.7
+     - 26.4
+     - 25.8
+     - 46.6
+   * - 48
+     - 32.9
+     - 24.4
+     - 23.9
+     - 42.9
+   * - 56
+     - 30.2
+     - 22.3
+     - 21.9
+     - 39.3
+   * - 63
+     - 27.9
+     - 20.5
+     - 20.1
+     - 36.2
 
 .. image:: datasheet_curves.png
 
-Output power, efficiency and phase against code. The points are the stepped transient (tx bench),
-the dotted lines the model over every code (evm bench), both from the run named above. ``make
-plots`` draws this plot and the next from the records of a whole sign-off run.
+Output power, efficiency and phase against code. The points are the stepped transient (tx bench,
+extracted array), the dotted lines the model over every code (evm bench), both from the run named
+under Results. ``make plots`` draws this plot and the next from the records of a whole sign-off
+run.
 
 .. image:: datasheet_drain.png
 
@@ -331,7 +506,9 @@ Reference current
 
 Output power and swing scale with iref. ``make iref`` runs the tx and step benches at ss_cold and
 ff_hot with iref_dc at 90 and 110 uA. The figures are from that target run on the benches and
-circuits of commit 9fc791d (extracted array).
+circuits of commit 9fc791d (extracted array), on the design before the switch was narrowed to
+36 um and the drivers were scaled by 0.82. The target has not been rerun since, so the figures do
+not show the lower vdd power of the present design.
 
 .. list-table::
    :header-rows: 1
@@ -377,16 +554,17 @@ circuits of commit 9fc791d (extracted array).
      - 0.36
      - 0.615 / 3.16
 
-The drain limits (0.48 V while conducting, 3.3 V peak) and the settling hold at all four points.
-Output power misses 13 dBm at ss_cold at both currents, and efficiency misses 28% at every point,
-as at nominal iref. The target fails on those misses, as it is meant to, once both corners have
-run.
+On that design the drain limits (0.48 V while conducting, 3.3 V peak) and the settling held at all
+four points. Output power missed 13 dBm at ss_cold at both currents, and efficiency missed 28% at
+every point, as at nominal iref. The target fails on those misses once both corners have run, as it
+is meant to.
 
 Model, noise and EVM
 --------------------
 
 The model (``doc/model.rst``) is fitted at each corner from block simulations of the same run and
-solved by harmonic balance. It carries the figures below, from the same CI run.
+solved by harmonic balance. It carries the figures below, from the CI run named under Results, with
+the cells of the extracted array.
 
 .. list-table::
    :header-rows: 1
@@ -397,30 +575,30 @@ solved by harmonic balance. It carries the figures below, from the same CI run.
      - ss_hot
      - ff_hot
    * - Ripple sideband, 50 mV at 50 MHz on vcasc, drain path only (dBc)
-     - -51.6
+     - -51.8
      - -59.7
-     - -56.9
-     - -49.0
+     - -56.7
+     - -49.3
    * - Carrier DNL without mismatch (LSB)
-     - 0.076
-     - 0.114
-     - 0.093
-     - 0.042
+     - 0.073
+     - 0.127
+     - 0.092
+     - 0.039
    * - Noise at 1 MHz offset, estimate (dBc/Hz)
-     - -144.8
      - -144.9
-     - -145.1
+     - -145.0
+     - -145.3
      - -145.2
    * - Noise at 10 MHz offset, estimate (dBc/Hz)
-     - -158.3
-     - -158.9
-     - -160.3
-     - -158.3
+     - -158.4
+     - -159.0
+     - -160.6
+     - -158.4
    * - Noise at 10 MHz offset, estimate (dBm/Hz)
-     - -144.4
+     - -144.6
      - -147.4
-     - -149.3
-     - -143.9
+     - -149.5
+     - -144.1
 
 The noise is an estimate from ``.noise`` of the array and bias with the switches held on, shaped
 by the cells' switching function, because ngspice has no periodic noise analysis. It leaves out the
@@ -430,7 +608,7 @@ corner lies near 20 MHz.
 The EVM record is 16-QAM at 25 Msymbol/s with raised-cosine shaping (roll-off 0.35), 400 symbols
 from a fixed seed, ten words a symbol. The envelope is rounded to the 64 codes, the phase path is
 ideal and no predistortion is applied. The 6-bit quantization alone gives -45.9 dB, so the AM-PM of
-the stage sets the EVM, worst at ss_cold (-34.4 dB).
+the stage sets the EVM, worst at ss_cold (-33.5 dB).
 
 Decoder
 -------
@@ -444,25 +622,37 @@ Layout
 
 .. image:: gumra_array_layout.png
 
-The drawn core (``make plot``), an 8 by 8 grid of unit slices with a dummy ring. It passes its own
-configuration, ``signoff/gumra_array.toml``: no DRC error in KLayout's deck, an LVS match in
-netgen, and its full-scale current within 10% of 63 units.
+The drawn core (``make plot``), an 8 by 8 grid of unit slices with a dummy ring, with the 36 um
+switch. In the CI run
+of commit 03fe509 the core passes its own configuration, ``signoff/gumra_array.toml``: no DRC error
+in KLayout's deck, an LVS match in netgen, and a full-scale current of 104.6 mA at tt, 99.4 mA at
+ss_cold and 110.8 mA at ff_hot (extracted array), within 92 to 113 mA (63 units of 1.63 mA, +-10%).
 
 Limitations
 -----------
 
 The IP misses these rows of the specification, each standing in ``signoff/pending`` with its cause:
 
-- Output power (10.76 dBm at ss_hot) and efficiency (16.3 to 21.1%). The open-loop pulse conducts
+- Output power (10.78 dBm at ss_hot) and efficiency (17.1 to 21.9%). The weight-8 cells conduct
   24 to 25% of the period at the slow corners and 31% at tt, so one load and one unit current
-  cannot give 13 dBm at ss_hot while holding the total power at tt and the drain limits. Three
-  attempts are recorded in ``doc/failures/efficiency_attempts.rst``.
-- The conduction rows and the unit's I(f0)/Idc, for the same open-loop pulse path
-  (``doc/failures/conduction_attempts.rst``).
-- Carrier DNL under mismatch (model): 0.55 LSB at ss_cold and ss_hot in 3 of 120 samples. At the
-  slow corners the cells turn on near the top of the gate swing, so gate and threshold mismatch
-  move a cell's carrier weight by up to 6%.
-- Match and choke loss of 1.27 to 1.29 dB against 1.2 dB.
+  cannot give 13 dBm at ss_hot while holding the total power at tt and the drain limits. The unit's
+  I(f0)/Idc of 1.38 to 1.45 also stays below the 1.6 that 28% at ss needs. The attempts are
+  recorded in ``doc/failures/efficiency_attempts.rst`` and ``doc/failures/unit_probe.rst``.
+- The four conduction rows (23.3 to 34.9% against 24 to 26%, a spread across the weights of 9.1
+  to 20.6% and up to 24.0% under mismatch against 0.5%) and the unit's I(f0)/Idc (1.38 at ss_hot
+  against 1.7), for the same open-loop pulse path (``doc/failures/conduction_attempts.rst``).
+- Carrier DNL under mismatch (model): 0.515 LSB at ss_cold and 0.523 LSB at ss_hot, both in sample
+  18 and the only 2 of the 120 samples over 0.5 LSB. At the slow corners the cells turn on near
+  the top of the gate swing, so gate and threshold mismatch move a cell's carrier weight. In the
+  run of commit 6fe1f49, before the switch and drivers were narrowed, that move reached 6%
+  (``doc/failures/model_dnl_slow_corners.rst``). It has not been read from the present run.
+- Match and choke loss of 1.267 to 1.285 dB against 1.2 dB.
+
+The sign-off run also stays open on one fault entry. pulse_no_inverter cannot show a catch,
+because conduction_high fails without the fault, and pulse_no_inverter_reset catches the same
+patch. The project's stretch row on vdd sensitivity is missed at ss_cold (0.089 LSB a mV against
+0.037, vstep bench, extracted array). Stretch rows do not hold sign-off open, and the drivers'
+bleeders are kept until that figure is about ten times lower.
 
 The matching network is not drawn, and its trap loop assumes 0.1 nH of lead and return. The decoder
 benches run the RTL, not the synthesised netlist (``doc/failures/decoder_gate_level.rst``).

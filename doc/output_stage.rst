@@ -108,10 +108,10 @@ Pulse path
 The pulse generator and drivers keep their architecture (NAND of the buffered clocks, one inverter
 onto the pulse net, a latch, NAND and inverter per cell). Against the drawn gate load the driver's
 output pmos is 16 um a scale unit, its NAND has the en input next to the output, each driver
-carries 7.8 pF of decoupling a unit, and the gate path is scaled by weight plus 0.25. This keeps
-every word change whole at ss_hot, but the cells conduct 23.6 to 29.1% of the period at the slow
-corners and 31 to 35% at tt, which is outside 25 +- 1%. A conduction loop was planned and
-reviewed but not built (``doc/failures/conduction_attempts.rst``).
+carries 7.8 pF of decoupling a unit, and the gate path is scaled by weight plus 0.25 (since the
+second pass, 0.82 times that). This keeps every word change whole at ss_hot, but the cells conduct
+23.6 to 29.1% of the period at the slow corners and 31 to 35% at tt, which is outside 25 +- 1%. A
+conduction loop was planned and reviewed but not built (``doc/failures/conduction_attempts.rst``).
 
 Unit and drive, second pass
 ---------------------------
@@ -195,6 +195,15 @@ output power falls by up to 0.15 dB where the drain is not limited.
      - 28%
      - 28%
      - 28%
+
+The redrawn array merges to 33 devices, as before, and passes its own DRC, LVS and row
+(``signoff/gumra_array.toml``). On the schematic without wire loads (``signoff sim
+signoff/gumra.toml tx --schematic``) the drain carries about 3.8 pF instead of the drawn 4.7 pF,
+so the match, which is set for the drawn array, is detuned there. That run gave 12.83 dBm and
+20.8% at tt, 11.41 dBm and 19.0% at ss_hot and 12.95 dBm and 18.7% at ff_hot, against 13.36 dBm
+and 21.9%, 10.78 dBm and 17.1% and 13.87 dBm and 21.2% on the extracted array. The pulse bench
+gave a unit I(f0)/Idc of 1.49 to 1.55 on the schematic and 1.38 to 1.45 (lowest weight) on the
+extracted array, and 19.8 against 22.9 mW of vdd in the pulse generator and drivers at tt.
 
 The efficiency and output-power rows stay out of reach with this unit. The next step is the load
 and the current over corners, and the drive edges at the slow corners stay the limit for the

@@ -113,3 +113,13 @@ ss_cold, 24.3 to 29.1% at ss_hot and 27.4 to 32.5% at ff_hot, so the best figure
 7.9% at best (ss_cold) and 18.6% at worst (ss_hot). The three attempts show that no open-loop sizing holds 25 +- 1% over the corners,
 and that a loop needs a sense that follows the width at half height and settles within the first
 words after reset, which none of the attempts has found. The rows stay in ``signoff/pending``.
+
+After the switch was narrowed to 36 um and the drivers scaled by 0.82 (CI run of commit 03fe509),
+the pulse bench also prints the pulse net's width at half vdd and each weight's conduction against
+it. The net is 31.1% wide at tt, 32.9% at ss_cold, 32.6% at ss_hot and 28.7% at ff_hot. The cells
+conduct 31.2 to 34.9% at tt, 23.3 to 26.1% at ss_cold, 24.0 to 29.2% at ss_hot and 29.3 to 32.1%
+at ff_hot, so at the slow corners every weight but weight 1 loses 7 to 10 points of the net.
+``conduction_low`` is 23.27% (ss_cold), ``conduction_high`` 34.90% (tt), ``conduction_match``
+9.1% at best (ff_hot) and 20.6% at worst (ss_hot), and ``conduction_mismatch`` 24.0% at ss_cold.
+The probe attempts of ``unit_probe.rst`` that cut the tail narrowed the slow-corner conduction to
+15 to 23%.

@@ -193,6 +193,58 @@ whole sign-off run on the extracted array (``signoff run signoff/gumra.toml``) g
      - 0.763 / 3.03
      - 3.1
 
+Attempt 4: the unit and its drive
+---------------------------------
+
+The unit's fundamental was worked on a one-unit probe first (``unit_probe.rst``). A clamp on the
+cascode source, a coupling capacitor from the driver and faster driver edges all reached 1.52 to
+1.54 at ss_hot at best, against 1.6, and narrowed the slow-corner conduction. With the 4 um clamp
+``tx`` on the probe array fell from 20.2 to 19.7% at tt and from 17.5 to 15.6% at ss_hot, so none
+of these was built. What was built is the drive energy: the switch narrowed from 44 to 36 um a
+unit by its own overdrive (0.073 V at ss_hot against the 0.08 V row), the replica switch from 11
+to 9 um, and the drivers' gate path scaled by 0.82. CI run of commit 03fe509 (``.ci/run`` on a
+clean clone, extracted array):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pout (dBm)
+     - Efficiency (%)
+     - vdd / vcasc (mW)
+     - Drain min / peak (V)
+     - AM-PM (deg)
+   * - tt
+     - 13.36
+     - 21.9
+     - 27.9 / 71.3
+     - 0.739 / 2.74
+     - 3.1
+   * - ss_cold
+     - 11.29
+     - 18.8
+     - 20.5 / 51.2
+     - 0.739 / 2.42
+     - 7.1
+   * - ss_hot
+     - 10.78
+     - 17.1
+     - 20.1 / 49.6
+     - 0.787 / 2.38
+     - 6.1
+   * - ff_hot
+     - 13.87
+     - 21.2
+     - 36.2 / 78.7
+     - 0.797 / 3.02
+     - 2.2
+
+vdd power fell by 13 to 14% and efficiency rose by 0.7 to 0.9 points at every corner. The
+narrower switch lowers the unit's peak current a little, so output power fell by 0.11 dB at tt and
+0.15 dB at ff_hot, and rose by 0.02 to 0.03 dB at the slow corners. Efficiency stays out of
+reach with this unit, because 28% at ss needs a unit I(f0)/Idc near 1.6 and the drawn array gives
+1.38 to 1.45.
+
 Analysis
 --------
 

@@ -16,3 +16,7 @@ unit (scratch reading of that sample's records in the CI run folder).
 This is the cause of the missed conduction_mismatch row, and it has the same fix: a wider gate pulse
 at the slow corners. No attempt at it was made with the model. The row stands in
 ``signoff/pending``.
+
+After the switch was narrowed to 36 um and the drivers scaled by 0.82, the CI run of commit 03fe509
+gave 0.426 LSB at tt, 0.515 at ss_cold, 0.523 at ss_hot and 0.359 at ff_hot, with sample 18 the
+worst at every corner and 2 of the 120 samples above the limit. The worst DC DNL is 0.419 LSB.

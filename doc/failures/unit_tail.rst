@@ -19,3 +19,8 @@ its 0.08 V drop at ss_hot with vdd less the current-source drop on its gate.
 On the extracted array the ratio is 1.43 to 1.49, because the gates rise more slowly under the
 drawn gate load and the cell current ramps through the conduction window. The project's
 ``unit_f0_ratio`` row (1.7) stays in ``signoff/pending``.
+
+With the switch at 36 um the CI run of commit 03fe509 gave 1.38 to 1.45 (lowest weight) on the
+extracted array, and ``signoff sim signoff/gumra.toml pulse --schematic --samples 0`` on the same
+netlists gave 1.49 to 1.55 on the schematic without wire loads. The attempts at the tail
+that followed are in ``unit_probe.rst``.
