@@ -82,11 +82,10 @@ def tx(folder):
         emit(f"pvcasc_c{code}_mw", 1e3 * pvcasc)
         emit(f"eff_c{code}_pct", m.efficiency_pct(abs(rf), pvdd + pvcasc))
 
+    # the last window is code 63's, so pvdd and pvcasc above are its powers
     start, stop = windows[-1]
     cycles = WINDOW_CYCLES
-    pvdd = m.mean_power(t, table["vvdd"], table["ivdd"], start, stop, cycles)
-    pvcasc = m.mean_power(t, table["vvcasc"], table["ivcasc"], start, stop, cycles)
-    grid, drain = m.resample(t, table["drain"], start, stop, cycles)
+    _, drain = m.resample(t, table["drain"], start, stop, cycles)
     _, gate = m.resample(t, table["gate"], start, stop, cycles)
     conducting = gate > 0.5 * vdd
     settled = t >= windows[0][0]
