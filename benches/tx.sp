@@ -27,6 +27,7 @@ rcode5 code5_src code5 1k
 
 .control
 save rfout clk_i clk_q xdut.drain xdut.g9 code0 code1 code2 code3 code4 code5 vvdd#branch vvcasc#branch vdd_src vcasc_src
++ l.xdut.xmatch.lchoke#branch l.xdut.xmatch.ltrap#branch l.xdut.xmatch.lseries#branch
 run
 
 let drain = v(xdut.drain)
@@ -35,9 +36,11 @@ let ivdd = i(vvdd)
 let ivcasc = i(vvcasc)
 let vvdd = v(vdd_src)
 let vvcasc = v(vcasc_src)
+* the array's drain current, as it leaves into the choke, the trap and the match
+let idrain = l.xdut.xmatch.lchoke#branch + l.xdut.xmatch.ltrap#branch + l.xdut.xmatch.lseries#branch
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata tx.dat rfout clk_i clk_q drain gate code0 code1 code2 code3 code4 code5 ivdd ivcasc vvdd vvcasc
+wrdata tx.dat rfout clk_i clk_q drain gate code0 code1 code2 code3 code4 code5 ivdd ivcasc vvdd vvcasc idrain
 .endc
 .end

@@ -101,6 +101,13 @@ def efficiency_pct(amplitude, supply):
     return 100.0 * amplitude ** 2 / (2.0 * LOAD_OHM) / supply
 
 
+def phasor_power(voltage, current):
+    """Mean power of one harmonic from its voltage and current phasors, current out of the node."""
+    if not (np.isfinite(voltage) and np.isfinite(current)):
+        raise MeasureError("phasor is not finite")
+    return 0.5 * float(np.real(voltage * np.conj(current)))
+
+
 def rising_steps(codes, amplitudes):
     """Steps that rise by at least half their ideal ratio: A_k / A_k-1 >= 1 + (c_k / c_k-1 - 1) / 2."""
     if len(codes) != len(amplitudes) or len(codes) < 2:

@@ -30,10 +30,10 @@ def stepped(spec, corner):
     values = figures(spec / "tx" / corner / "post.log")
     codes = np.array(m.STEPPED_CODES)
     pout = np.array([values[f"pout_c{c}_dbm"] for c in codes])
-    supply = np.array([values[f"pvdd_c{c}_mw"] + values[f"pvcasc_c{c}_mw"] for c in codes])
-    efficiency = 100.0 * 10 ** (pout / 10.0) / supply
+    pvdd = np.array([values[f"pvdd_c{c}_mw"] for c in codes])
+    efficiency = np.array([values[f"eff_c{c}_pct"] for c in codes])
     phase = np.array([values[f"phase_c{c}_deg"] for c in codes])
-    return codes, pout, efficiency, phase
+    return codes, pout, efficiency, pvdd, phase
 
 
 def model_curve(spec, corner):
@@ -44,19 +44,21 @@ def model_curve(spec, corner):
 
 
 def curves(spec, out):
-    fig, axes = plt.subplots(3, 1, figsize=(6, 8), sharex=True)
+    fig, axes = plt.subplots(4, 1, figsize=(6, 10), sharex=True)
     for corner in CORNERS:
-        codes, pout, efficiency, phase = stepped(spec, corner)
+        codes, pout, efficiency, pvdd, phase = stepped(spec, corner)
         line, = axes[0].plot(codes, pout, "o-", label=f"{corner}")
         axes[1].plot(codes, efficiency, "o-", color=line.get_color())
-        axes[2].plot(codes, phase, "o-", color=line.get_color())
+        axes[2].plot(codes, pvdd, "o-", color=line.get_color())
+        axes[3].plot(codes, phase, "o-", color=line.get_color())
         model_codes, model_pout, model_phase = model_curve(spec, corner)
         axes[0].plot(model_codes, model_pout, ":", color=line.get_color())
-        axes[2].plot(model_codes, model_phase, ":", color=line.get_color())
+        axes[3].plot(model_codes, model_phase, ":", color=line.get_color())
     axes[0].set_ylabel("output power (dBm)")
     axes[1].set_ylabel("efficiency (%)")
-    axes[2].set_ylabel("phase against code 63 (deg)")
-    axes[2].set_xlabel("code")
+    axes[2].set_ylabel("vdd power (mW)")
+    axes[3].set_ylabel("phase against code 63 (deg)")
+    axes[3].set_xlabel("code")
     axes[0].legend(title="transistors (o), model (dotted)", fontsize=8)
     for axis in axes:
         axis.grid(True, alpha=0.3)
@@ -65,7 +67,8 @@ def curves(spec, out):
 
 
 def drain(spec, out, corner="tt"):
-    names = ["time", "rfout", "clk_i", "clk_q", "drain", "gate", *post.CODE_PINS, "ivdd", "ivcasc", "vvdd", "vvcasc"]
+    names = ["time", "rfout", "clk_i", "clk_q", "drain", "gate", *post.CODE_PINS, "ivdd", "ivcasc", "vvdd", "vvcasc",
+             "idrain"]
     table = m.load_table(spec / "tx" / corner / "tx.dat", names)
     edges = post.clock_edges(table)
     _, windows = post.stepped_windows(table, edges, 0.5 * float(np.mean(table["vvdd"])))

@@ -62,7 +62,8 @@ def stepped_windows(table, edges, level):
 
 
 def tx(folder):
-    names = ["time", "rfout", "clk_i", "clk_q", "drain", "gate", *CODE_PINS, "ivdd", "ivcasc", "vvdd", "vvcasc"]
+    names = ["time", "rfout", "clk_i", "clk_q", "drain", "gate", *CODE_PINS, "ivdd", "ivcasc", "vvdd", "vvcasc",
+             "idrain"]
     table = m.load_table(folder / "tx.dat", names)
     t = table["time"]
     m.check_time(t)
@@ -95,7 +96,24 @@ def tx(folder):
     emit("pvcasc_mw", 1e3 * pvcasc)
     emit("psupply_mw", 1e3 * (pvdd + pvcasc))
     emit("eff_pct", m.efficiency_pct(amplitudes[-1], pvdd + pvcasc))
-    emit("drain_v1_v", abs(m.phasor(t, table["drain"], start, stop, cycles)))
+
+    # budget factors at code 63: idrain leaves the drain into the choke, trap and match
+    v1 = m.phasor(t, table["drain"], start, stop, cycles)
+    i1 = m.phasor(t, table["idrain"], start, stop, cycles)
+    idc = -m.window_mean(t, table["idrain"], start, stop, cycles)
+    vcasc = m.window_mean(t, table["vvcasc"], start, stop, cycles)
+    pdrain = m.phasor_power(v1, i1)
+    if idc <= 0 or pdrain <= 0:
+        raise m.MeasureError("the array neither sinks current nor delivers power at code 63")
+    # only the part in phase with the drain does work; the rest resonates the array's own capacitance
+    i1_active = 2.0 * pdrain / abs(v1)
+    emit("drain_v1_v", abs(v1))
+    emit("array_i1_ma", 1e3 * i1_active)
+    emit("array_f0_ratio", i1_active / idc)
+    emit("v1_over_vcasc", abs(v1) / vcasc)
+    emit("drain_eff_pct", 100.0 * pdrain / pvcasc)
+    emit("match_tx_loss_db", 10.0 * math.log10(pdrain / (amplitudes[-1] ** 2 / (2.0 * m.LOAD_OHM))))
+    emit("vdd_share_pct", 100.0 * pvdd / (pvdd + pvcasc))
     emit("ampm_deg", m.phase_spread(phases[::-1]))
     for code, phase in zip(m.STEPPED_CODES, phases):
         emit(f"phase_c{code}_deg", m.wrap_degrees(phase - phases[-1]))

@@ -95,6 +95,28 @@ def test_efficiency():
         m.efficiency_pct(1.0, -0.04)
 
 
+def test_phasor_power_from_drain_waveforms():
+    # 1 V and 40 mA in phase is 20 mW; a quarter cycle apart, no power
+    t = uneven_time(8)
+    v = 1.8 + np.cos(2 * math.pi * F0 * t)
+    i = -0.03 + 0.04 * np.cos(2 * math.pi * F0 * t)
+    v1 = m.phasor(t, v, 0, 8 * PERIOD, 8)
+    assert m.phasor_power(v1, m.phasor(t, i, 0, 8 * PERIOD, 8)) == pytest.approx(0.02, rel=1e-2)
+    quadrature = 0.04 * np.sin(2 * math.pi * F0 * t)
+    assert m.phasor_power(v1, m.phasor(t, quadrature, 0, 8 * PERIOD, 8)) == pytest.approx(0.0, abs=2e-4)
+
+
+def test_phasor_power_sign():
+    assert m.phasor_power(1.0 + 0j, 0.04 + 0j) == pytest.approx(0.02)
+    assert m.phasor_power(1.0 + 0j, -0.04 + 0j) == pytest.approx(-0.02)
+    assert m.phasor_power(1j, 0.04j) == pytest.approx(0.02)
+
+
+def test_phasor_power_rejects_nan():
+    with pytest.raises(m.MeasureError):
+        m.phasor_power(complex(float("nan"), 0), 0.04 + 0j)
+
+
 # am-pm spread
 
 def test_phase_spread_both_orders():

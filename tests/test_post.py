@@ -35,6 +35,8 @@ def stepped_record(amplitude_of, phase_of):
     columns["clk_q"] = np.where(((t / PERIOD) - 0.25) % 1.0 < 0.5, 1.2, 0.0)
     columns["gate"] = np.where(((t / PERIOD) - 0.3) % 1.0 < 0.25, 1.2, 0.0)
     columns["drain"] = 1.8 - 1.0 * np.cos(2 * math.pi * F0 * t - 2 * math.pi * 0.425)
+    # 40 mA from vcasc, 62.5 mA of fundamental into the network in phase with the drain
+    columns["idrain"] = -0.04 - 0.0625 * np.cos(2 * math.pi * F0 * t - 2 * math.pi * 0.425)
     for k in range(6):
         columns[f"code{k}"] = np.where((code >> k) & 1, 1.2, 0.0)
     columns["ivdd"] = np.full_like(t, -0.01)
@@ -100,9 +102,34 @@ def test_tx_drain_fundamental_at_code_63(tmp_path, capsys):
     # the drain swing follows the code, with a second harmonic that the fundamental leaves out
     swing = 0.5 + 0.01 * lagged
     columns["drain"] = 1.8 - swing * np.cos(2 * math.pi * F0 * t - 1.0) + 0.2 * np.cos(4 * math.pi * F0 * t)
+    columns["idrain"] = -0.04 - swing / 20 * np.cos(2 * math.pi * F0 * t - 1.0)
     write(tmp_path / "tx.dat", columns)
     assert post.main(["post", "tx", str(tmp_path)]) == 0
     assert figures(capsys.readouterr().out)["drain_v1_v"] == pytest.approx(1.13, abs=0.003)
+
+
+def test_tx_budget_factors(tmp_path, capsys):
+    columns = stepped_record(lambda c: 0.025 * c, lambda c: 0.0)
+    # 60 mA in quadrature with the drain resonates the array and counts in no factor
+    t = columns["time"]
+    columns["idrain"] = columns["idrain"] + 0.06 * np.sin(2 * math.pi * F0 * t - 2 * math.pi * 0.425)
+    write(tmp_path / "tx.dat", columns)
+    assert post.main(["post", "tx", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["array_i1_ma"] == pytest.approx(62.5, rel=1e-2)
+    assert values["array_f0_ratio"] == pytest.approx(62.5 / 40, rel=1e-2)
+    assert values["v1_over_vcasc"] == pytest.approx(1.0 / 1.8, rel=1e-2)
+    # 31.25 mW at the drain against 72 mW from vcasc and 24.8 mW in the load
+    assert values["drain_eff_pct"] == pytest.approx(100 * 0.03125 / 0.072, rel=1e-2)
+    assert values["match_tx_loss_db"] == pytest.approx(10 * math.log10(0.03125 / (1.575 ** 2 / 100)), abs=0.02)
+    assert values["vdd_share_pct"] == pytest.approx(100 * 12 / 84, rel=1e-3)
+
+
+def test_tx_drain_current_reversed_fails(tmp_path, capsys):
+    columns = stepped_record(lambda c: 0.025 * c, lambda c: 0.0)
+    columns["idrain"] = -0.04 - (columns["idrain"] + 0.04)
+    write(tmp_path / "tx.dat", columns)
+    assert post.main(["post", "tx", str(tmp_path)]) == 1
 
 
 def test_tx_dead_cells(tmp_path, capsys):
