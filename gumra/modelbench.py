@@ -118,8 +118,7 @@ def stepped_transient(folder):
     if corner_params():
         raise blocks.RunError("the stepped transient takes iref_dc from benches/supplies.inc and cannot follow a sweep")
     blocks.ngspice(folder, "stepped", deck_from_bench("tx"))
-    names = ["time", "rfout", "clk_i", "clk_q", "drain", "gate", *post.CODE_PINS, "ivdd", "ivcasc", "vvdd", "vvcasc"]
-    table = m.load_table(folder / "tx.dat", names)
+    table = m.load_table(folder / "tx.dat", post.TX_COLUMNS)
     m.check_time(table["time"])
     vdd = float(np.mean(table["vvdd"]))
     edges = post.clock_edges(table)

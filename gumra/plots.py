@@ -67,9 +67,7 @@ def curves(spec, out):
 
 
 def drain(spec, out, corner="tt"):
-    names = ["time", "rfout", "clk_i", "clk_q", "drain", "gate", *post.CODE_PINS, "ivdd", "ivcasc", "vvdd", "vvcasc",
-             "idrain"]
-    table = m.load_table(spec / "tx" / corner / "tx.dat", names)
+    table = m.load_table(spec / "tx" / corner / "tx.dat", post.TX_COLUMNS)
     edges = post.clock_edges(table)
     _, windows = post.stepped_windows(table, edges, 0.5 * float(np.mean(table["vvdd"])))
     start, stop = windows[-1]

@@ -19,6 +19,7 @@ VSTEP_SMALLEST = 1e-3
 
 CODE_PINS = [f"code{k}" for k in range(6)]
 GATES = [f"g{k}" for k in range(10)]
+TX_COLUMNS = ["time", "rfout", "clk_i", "clk_q", "drain", "gate", *CODE_PINS, "ivdd", "ivcasc", "vvdd", "vvcasc"]
 
 
 def emit(name, value):
@@ -62,9 +63,7 @@ def stepped_windows(table, edges, level):
 
 
 def tx(folder):
-    names = ["time", "rfout", "clk_i", "clk_q", "drain", "gate", *CODE_PINS, "ivdd", "ivcasc", "vvdd", "vvcasc",
-             "idrain"]
-    table = m.load_table(folder / "tx.dat", names)
+    table = m.load_table(folder / "tx.dat", [*TX_COLUMNS, "idrain"])
     t = table["time"]
     m.check_time(t)
     vdd = float(np.mean(table["vvdd"]))
