@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps rtl logic layout plot plots test tx crossed iref clean
+.PHONY: all deps rtl logic layout plot plots test tx bw crossed iref clean
 
 all: rtl
 
@@ -88,6 +88,10 @@ test: deps rtl syn layout
 
 tx: deps rtl layout
 	signoff sim signoff/gumra.toml tx --corner tt
+
+# the carrier sweep at the corners that CI leaves out
+bw: deps rtl layout
+	signoff sim signoff/gumra.toml bw --corner ss_cold,ss_hot,ff_hot -j 3 --out $(BUILD)/bw
 
 # each block's shortest bench at the crossed corners, outside CI
 crossed: deps rtl layout
