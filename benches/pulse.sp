@@ -43,9 +43,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save clk_i i(vm1) i(vm2) i(vm4) i(vm8) i(vmdd) vdd_chain pulse
-* nine clk_i edges for the eight-cycle window of the post; steps up to 2 ps, but a 1 ps print
-* step, because a 2 ps one stopped one ss_cold sample at its first step
-tran 1p 9n 4.4n 2p
+* nine clk_i edges for the eight-cycle window of the post; steps up to 2 ps, but a 0.5 ps print
+* step, because ngspice takes the first step from it and longer ones stopped ss_cold there
+tran 0.5p 9n 4.4n 2p
 let i1 = i(vm1)
 let i2 = i(vm2)
 let i4 = i(vm4)

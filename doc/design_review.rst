@@ -527,3 +527,53 @@ found sound.
      - Low
      - Comment corrected.
      - ``unit`` at ss_hot (row ``switch_drop``)
+
+Review of the driver scale
+--------------------------
+
+The drivers' gate path scaled from 0.82 to 0.94 (weight + 0.25) (``doc/output_stage.rst``, "Driver
+scale for the slow corners") was read by one fresh reader with only the specification and that
+plan. It ran step at ss_cold and ff_hot, word at ss_hot and ff_hot at both decoder delays of the
+row and between them, reset at ss_hot, vstep at ss_cold, tx at tt and ss_hot, unit and pulse at
+ss_hot, and small decks of its own for the pulse net's input capacitance and for the enable's
+arrival against the pulse. The step, reset, unit, tx and word rows held at the corners run. The
+pulse net's edges slowed by 3 to 5 ps and its input capacitance rose from 0.45 to 0.51 pF, which
+moved the latch timing by at most 3 ps. It did not check the DNL claim, which needs the mismatch
+samples, nor tx at ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - F1
+     - ``signoff sim signoff/gumra.toml word --corner ss_hot --at dec_delay=300p,315p`` gives 4
+       runts at each delay (a cycle at code 0 at the step 7 to 8, cut binary-cell pulses at 8 to
+       55), and ff_hot at 405 and 415 ps gives 4 as well. The row only runs 120 and 450 ps. The
+       latch's x_b inverter is the same for every weight, so q of a weight-8 cell lags that of
+       weight 1 by 70 to 90 ps at ss_hot, and an enable that lands in that window reaches the
+       binary and thermometer cells in different cycles. The 0.82 drivers give the same runts.
+     - Medium. The decoder's own clock-to-en time in the flow's timing is 0.54 to 0.71 ns at the
+       slow Liberty corner and 0.23 to 0.30 ns at the fast one, so neither window is reached at
+       the corner where it lies.
+     - No change to the latch. Two rows run the word bench at the flow's own decoder times, and
+       both give 0 runts (``word --corner ss_hot --at dec_delay=550p,625p,700p`` and ``--corner
+       ff_hot --at dec_delay=230p,300p``). The 450 ps of word_runts lies below the slow decoder's
+       time. A latch whose enable-to-q delay is equal across weights would close the windows.
+     - rows ``word_runts_slow_decoder`` and ``word_runts_fast_decoder``
+   * - F2
+     - The comment above the scale still named 0.82, and ``signoff/pending`` still gave the vdd
+       power of the 0.82 drivers (20.1 mW at ss_hot, 21.35 mW now).
+     - Low
+     - Comment and pending list restated.
+     - ``tx`` at ss_hot (``pvdd_mw``)
+   * - F3
+     - The plan gave the ss_hot conduction spread as 14.5%, the reader's pulse run 14.70% (its run
+       also took three mismatch samples into the worst).
+     - Low
+     - The plan's figures are restated from the whole sign-off run.
+     - ``pulse`` at ss_hot (row ``conduction_match``)

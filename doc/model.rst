@@ -40,7 +40,8 @@ follows.
      - pulse generator, ten drivers and the array at code 63, ideal supplies, drain held at vcasc
        (``cells.sp``); each switch gate against its cell's dc gate sweep (``array_dc.sp``)
      - quasi-static current of each gate, carried to the measured drain current by one complex
-       response per harmonic up to 12
+       response per harmonic up to 12; a harmonic above the third whose quasi-static sum is under
+       0.1% of its dc value sits at a null of the pulse spectrum and gets none
    * - :math:`o`, occupancy
      - cell 3 alone (``cells.sp``, others=0)
      - change of its harmonics per unit off, taken as linear in the units off

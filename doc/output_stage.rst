@@ -208,3 +208,60 @@ extracted array, and 19.8 against 22.9 mW of vdd in the pulse generator and driv
 The efficiency and output-power rows stay out of reach with this unit. The next step is the load
 and the current over corners, and the drive edges at the slow corners stay the limit for the
 unit's fundamental.
+
+Driver scale for the slow corners
+---------------------------------
+
+At ss the switch gates peak at about 1.0 V within the pulse, below vdd, and the cells conduct only
+near the top of that swing. A cell's carrier weight then follows its driver's gate amplitude as
+much as its current source. In ss_hot mismatch sample 18, the model's worst carrier DNL (0.523
+LSB, at code 8) was checked on the transistors with the model's own cells deck, every rail ideal
+and the drain held at vcasc, running the cells of codes 7, 8 and 63. The transistors gave 0.503 LSB
+at code 8, so the model reads the cells correctly and the spread is in the circuit. The seven
+8-unit cells' gate peaks spread from 0.983 to 1.014 V, and their fundamental a unit from 0.622 to
+0.686 mA, in the same order.
+
+The driver gate path is therefore scaled up by 1.15, to 0.94 (weight + 0.25), which takes back
+part of the 0.82 of the second pass. The switch, the replica, the pulse generator and the rest of
+the driver stay as they are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - output power, 0.82 / 0.94 (dBm)
+     - 13.36 / 13.41
+     - 11.29 / 11.45
+     - 10.78 / 10.94
+     - 13.87 / 13.89
+   * - efficiency, 0.82 / 0.94 (%)
+     - 21.9 / 21.6
+     - 18.8 / 18.9
+     - 17.1 / 17.3
+     - 21.2 / 20.9
+   * - vdd power, 0.82 / 0.94 (mW)
+     - 27.9 / 29.6
+     - 20.5 / 21.7
+     - 20.1 / 21.4
+     - 36.2 / 38.5
+   * - conduction, lowest to highest weight, 0.82 / 0.94 (%)
+     - 31.2-34.9 / 31.6-35.0
+     - 23.3-26.1 / 23.7-25.7
+     - 24.0-29.2 / 24.2-28.0
+     - 29.3-32.1 / 29.2-31.9
+   * - conduction spread, 0.82 / 0.94 (%)
+     - 11.4 / 10.3
+     - 11.7 / 8.0
+     - 20.6 / 14.5
+     - 9.1 / 8.9
+
+The 0.82 figures are from the CI run of commit 03fe509 and the 0.94 figures from ``signoff sim
+signoff/gumra.toml tx`` and ``pulse`` at each corner on a scratch copy with the change (extracted
+array). In the cells deck of ss_hot sample 18 the carrier DNL at code 8 fell from 0.503 to 0.445
+LSB. Scaling by 1.3 gave 0.436 LSB there, but cost 0.5 points of efficiency at tt and gained
+nothing at ss_hot, and scaling the output pmos alone by 1.3 loaded the NAND and made it 0.928 LSB.
+Efficiency at the worst corner rises by 0.2 points and falls by 0.3 points at ff_hot.

@@ -10,6 +10,7 @@ F0 = 2.0e9
 POINTS = 256
 HARMONICS = 5
 DYNAMIC_HARMONICS = 12
+REQUIRED_HARMONICS = 3
 LOAD_OHM = measure.LOAD_OHM
 CELL_WEIGHTS = measure.CELL_WEIGHTS
 
@@ -98,16 +99,21 @@ def charge(v, table):
 
 def dynamic_response(quasi_static, measured, harmonics=DYNAMIC_HARMONICS):
     """H_k = I_k / Q_k, with Q the summed quasi-static current and I the measured one, both as phasors
-    of one period at the fitted drain voltage; harmonics above the last are dropped."""
+    of one period at the fitted drain voltage; harmonics above the last, and those above the third
+    where Q_k is under 0.1% of Q_0, are dropped."""
     q = np.asarray(quasi_static)
     i = np.asarray(measured)
     if len(q) != len(i) or len(q) <= harmonics:
         raise ModelError("quasi-static and measured spectra differ in length or are too short")
     floor = 1e-3 * abs(q[0])
-    if abs(q[0]) <= 0 or np.any(np.abs(q[:harmonics + 1]) < floor):
-        raise ModelError("a quasi-static harmonic is too small to fit a response")
+    small = np.abs(q[:harmonics + 1]) < floor
+    if abs(q[0]) <= 0 or small[:REQUIRED_HARMONICS + 1].any():
+        raise ModelError("a quasi-static harmonic up to the third is too small to fit a response")
+
+    # a higher harmonic near a null of the pulse spectrum carries no response, as those above the last
     response = np.zeros(len(q), dtype=complex)
-    response[:harmonics + 1] = i[:harmonics + 1] / q[:harmonics + 1]
+    fitted = np.flatnonzero(~small)
+    response[fitted] = i[fitted] / q[fitted]
     return response
 
 

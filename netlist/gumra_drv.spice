@@ -5,8 +5,9 @@
 * the drawn switch-gate wire is about 8 fF a unit plus a few fF, so the gate path
 * is scaled by weight plus 0.25 (set on the extracted array's drain current) to give
 * every cell nearly the same gate waveform; two fingers a weight keep the drain
-* junction per micron equal; 0.82 follows the switch from 44 to 36 um
-.param scale={0.82*(weight+0.25)}
+* junction per micron equal; 0.94 is 0.82 for the 36 um switch times 1.15, so that
+* the slow-corner gates come nearer vdd and the cells' carrier weights spread less
+.param scale={0.94*(weight+0.25)}
 
 * local pulse complement for the latch
 xnk pulse_b pulse vss vss sg13_lv_nmos w=1u l=0.13u

@@ -129,6 +129,22 @@ def test_dynamic_response_maps_quasi_static_to_measured():
         model.dynamic_response(quasi[:5], measured[:5])
 
 
+def test_dynamic_response_drops_a_harmonic_at_a_null():
+    quasi = model.phasors(rectangle(0.27, 0.1))
+    measured = quasi * np.exp(-0.3j * np.arange(len(quasi)))
+    nulled = quasi.copy()
+    nulled[7] = 1e-5 * quasi[0]
+    response = model.dynamic_response(nulled, measured)
+    assert response[7] == 0
+    assert response[6] == pytest.approx(np.exp(-1.8j))
+    assert response[8] == pytest.approx(np.exp(-2.4j))
+    # up to the third harmonic a null is an error, not a dropped term
+    nulled = quasi.copy()
+    nulled[3] = 1e-5 * quasi[0]
+    with pytest.raises(model.ModelError):
+        model.dynamic_response(nulled, measured)
+
+
 def test_carrier_dnl():
     linear = np.arange(64) * 0.01
     assert model.carrier_dnl(linear) == pytest.approx(0.0, abs=1e-12)

@@ -245,10 +245,129 @@ narrower switch lowers the unit's peak current a little, so output power fell by
 reach with this unit, because 28% at ss needs a unit I(f0)/Idc near 1.6 and the drawn array gives
 1.38 to 1.45.
 
+Attempt 5: the load at the drain limits
+---------------------------------------
+
+Five trap and match networks with the same load at f0 were run against the landed one
+(``load_at_limits.rst``). The drain's fundamental stayed at 0.709 to 0.713 V at ss_hot in every
+one, so output power moved only with the match loss, by 0.04 to 0.13 dB, and efficiency by 0.2 to
+0.7 points. Every network with a lower loss took 0.09 to 0.27 V off the drain minimum at ss_hot,
+ff_hot or after a step, and the crossing ff_hot_low (fast transistors, 1.62 V cascode supply, bcs
+load) already sits at 0.556 V settled and 0.507 V after a step. The load was not raised and the
+network was not changed.
+
+Attempt 6: the drivers scaled up for the slow corners
+-----------------------------------------------------
+
+The drivers' gate path went from 0.82 to 0.94 (weight + 0.25) (``doc/output_stage.rst``, "Driver
+scale for the slow corners"), because the slow-corner gates peak below vdd and the cells conduct
+only near the top of the swing. ``signoff sim signoff/gumra.toml tx`` at each corner on a scratch
+copy with the change (extracted array):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pout (dBm)
+     - Efficiency (%)
+     - vdd / vcasc (mW)
+     - Drain min / peak (V)
+     - AM-PM (deg)
+   * - tt
+     - 13.41
+     - 21.6
+     - 29.6 / 71.7
+     - 0.734 / 2.75
+     - 3.2
+   * - ss_cold
+     - 11.45
+     - 18.9
+     - 21.7 / 52.1
+     - 0.729 / 2.43
+     - 7.3
+   * - ss_hot
+     - 10.94
+     - 17.3
+     - 21.4 / 50.4
+     - 0.779 / 2.38
+     - 6.3
+   * - ff_hot
+     - 13.89
+     - 20.9
+     - 38.5 / 78.7
+     - 0.800 / 3.02
+     - 2.3
+
+Output power rose by 0.16 dB at the slow corners and efficiency by 0.15 to 0.2 points there. It
+fell by 0.2 points at tt and 0.3 points at ff_hot, where the extra drive energy buys no conduction.
+
+Budget factors
+--------------
+
+Efficiency is the product of the drain efficiency, the match's share of the drain's fundamental
+power, and the vcasc share of the supply power. The drain efficiency is half of V1/vcasc times the
+array's I(f0)/Idc times the power factor. ``tx`` prints each factor at code 63, with I(f0) the part
+of the array's drain current in phase with the drain. The figures below are from the runs of
+attempt 6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Factor
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Needed for 28% at ss_hot
+   * - array I(f0)/Idc (``array_f0_ratio``)
+     - 1.44
+     - 1.49
+     - 1.45
+     - 1.46
+     - 1.9 or more
+   * - V1/vcasc (``v1_over_vcasc``)
+     - 0.565
+     - 0.476
+     - 0.449
+     - 0.573
+     - 0.55, the most that the drain minimum allows
+   * - drain efficiency (``drain_eff_pct``, %)
+     - 40.6
+     - 35.3
+     - 32.4
+     - 42.0
+     - 53
+   * - match and choke loss in the transient (``match_tx_loss_db``, dB)
+     - 1.24
+     - 1.19
+     - 1.19
+     - 1.30
+     - 1.2
+   * - vdd share of the supply power (``vdd_share_pct``, %)
+     - 29.2
+     - 29.5
+     - 29.8
+     - 32.8
+     - 30
+   * - efficiency (%)
+     - 21.6
+     - 18.9
+     - 17.3
+     - 20.9
+     - 28
+
+At ss_hot, with the drain swing at its limit, the loss at 1.2 dB and the vdd share at 30%, 28%
+needs a drain efficiency of 53% and so an array I(f0)/Idc of about 1.9. The array gives 1.45. The
+swing is the second short factor: V1/vcasc is 0.45 at ss_hot against 0.57 at ff_hot, because the
+array's fundamental is 1.30 times larger at ff_hot and one load must keep ff_hot_low inside the
+drain limits. ``make iref`` shows what the swing is worth at the slow corners: at ss_cold with
+110 uA, efficiency is 21.2% and output power 12.22 dBm, with the drain minimum at 0.651 V and
+0.562 V after a step.
+
 Analysis
 --------
 
-The three attempts show that the drain network is no longer the limit: an ideal-pulse harmonic sum
+The first three attempts show that the drain network is no longer the limit: an ideal-pulse harmonic sum
 over the trap network bounds the worst corner at 32.7%, and attempt 1 reached 28.5 to 32.7% on the
 schematic when the swing was allowed past its limits. The limit is the spread of the pulse path
 over corners. One load and one current must serve ss_hot, where the cells conduct 19 to 23% on
@@ -265,3 +384,10 @@ and pout stay in ``signoff/pending`` with these figures.
 A high-pass L-match (series MIM, shunt coil) was also computed. It holds the drain load within
 0.1 ohm over the MIM corners, against 14.3 to 17.8 ohm for the low-pass L-match, and loses about
 1.15 dB, but passes the third harmonic at about -17 dBc against -30 dBc, so it was not built.
+
+Attempts 4 to 6 kept the unit of the second pass and worked on its drive energy, on the load and
+on the slow-corner drive. Together they moved the worst corner from 16.3 to 17.3% and from 10.76
+to 10.94 dBm (ss_hot, extracted array). The factor that is short is the array's I(f0)/Idc, 1.45
+at ss_hot against about 1.9, and after it the swing at the slow corners, which one load cannot
+raise while the array's fundamental spreads by 1.30 from ss_hot to ff_hot. Both rows stay in
+``signoff/pending`` with these figures.

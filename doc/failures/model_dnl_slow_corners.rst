@@ -20,3 +20,12 @@ at the slow corners. No attempt at it was made with the model. The row stands in
 After the switch was narrowed to 36 um and the drivers scaled by 0.82, the CI run of commit 03fe509
 gave 0.426 LSB at tt, 0.515 at ss_cold, 0.523 at ss_hot and 0.359 at ff_hot, with sample 18 the
 worst at every corner and 2 of the 120 samples above the limit. The worst DC DNL is 0.419 LSB.
+
+The model was checked against the transistors in ss_hot sample 18. Its own cells deck, with every
+rail ideal and the drain held at vcasc, was run with the cells of codes 7, 8 and 63 on, from a
+scratch copy of that sample's run folder (the copy and its script are not committed). The
+transistors gave a DNL of 0.503 LSB at code 8 against the model's 0.523, so the spread is in the
+circuit and not in the fit. The seven 8-unit cells' gate peaks ranged from 0.983 to 1.014 V, and
+their fundamental a unit from 0.622 to 0.686 mA in the same order. With the drivers' gate path
+scaled from 0.82 to 0.94 (weight + 0.25), the same deck gave 0.445 LSB, and with 1.07 (a scale of
+1.3 on the old one) 0.436 LSB. The drivers were scaled to 0.94 (``doc/output_stage.rst``).

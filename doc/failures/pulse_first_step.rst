@@ -10,3 +10,10 @@ that ngspice derives from the print step.
 The bench now prints every 1 ps and caps the step at 2 ps. ``signoff sim signoff/gumra.toml pulse
 --corner ss_cold --samples 4`` then ran all five runs, with conduction mismatch 22.0% at worst as
 before. The CI run of 6fe1f49 ran all twelve.
+
+With the drivers scaled to 0.94 (weight + 0.25), the nominal ss_cold run stopped the same way at
+1e-14 s on the branch of vmrest in the whole sign-off run of the working tree, while a scratch run
+with a scale of 0.943 had passed. The deck from that run passed with a 0.5 ps print step and
+with gmin at 1e-13, and failed with the step capped at 1.5 ps (scratch copies of the run folder,
+ngspice alone). The print step is now 0.5 ps, which leaves the figures and the time of the run as
+they were.

@@ -97,8 +97,15 @@ tt, and `make test` passes the tests and runs the whole sign-off.
 | `make flow` | takes the decoder through the stock OpenROAD flow and times it at the slow and fast corners |
 | `make layout` | draws gumra_array in Magic and extracts it (capacitance only), merged to one device per cell and device type |
 | `make iref` | runs tx and step at ss_cold and ff_hot with iref 10% low and high, outside CI; a missed row makes it fail once both corners have run |
-| `make crossed` | runs each block's shortest bench at the crossed corners of `corners/crossed.toml`, outside CI |
+| `make bw` | runs the carrier sweep at ss_cold, ss_hot and ff_hot, outside CI (CI runs it at tt) |
+| `make crossed` | runs the stepped transient, the model and each block's shortest bench at the crossed corners of `corners/crossed.toml`, outside CI |
 | `make plots` | draws the datasheet's curves from the records of a whole sign-off run |
+
+`make tx` prints the bench's figures and then a line for each row, saying whether it was met or
+missed. `signoff sim` exits with 1 when any row misses as well as when a run fails, so make then
+ends with `Error 1`. Efficiency misses at tt today, so a working `make tx` ends that way after its
+row lines; a run that failed prints no figures for the bench, or the post step's error, instead.
+`make test` passes only when every failing item stands in `signoff/pending`.
 
 `.ci/run` installs what the tests use and calls `make test`.
 
