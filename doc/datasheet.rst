@@ -86,8 +86,8 @@ Operating conditions
    * - iref
      - 100 uA (figures at 90 and 110 uA are given below)
    * - Carrier
-     - 2.0 GHz; the drain stays within its limits from 1.8 to 2.2 GHz at tt (bw bench, under
-       Results)
+     - 2.0 GHz; the drain stays within its limits from 1.8 to 2.2 GHz at every corner (see
+       Carrier frequency)
    * - Load
      - 50 ohm at rfout
    * - Supplies and vss
@@ -321,11 +321,58 @@ is the extracted one.
 
 The corners are those of the specification: tt (1.2 V, 1.8 V, 25 C), ss_cold (1.08 V, 1.62 V,
 -20 C), ss_hot (1.08 V, 1.62 V, 85 C) and ff_hot (1.32 V, 1.98 V, 85 C), with the slow and fast
-resistor, capacitor and HBT corners at ss and ff. At tt the carrier can move from 1.8 to 2.2 GHz
-with the drain between 0.65 and 2.83 V and the power within 0.27 dB (bw bench).
+resistor, capacitor and HBT corners at ss and ff. The crossed corners of ``make crossed`` are
+given in ``doc/crossed_corners.rst``.
 
-The crossed corners of ``make crossed`` (``doc/crossed_corners.rst``) were run on the design before
-the switch and drivers were narrowed, and have not been rerun since.
+Carrier frequency
+~~~~~~~~~~~~~~~~~
+
+The bw bench steps the carrier from 1.8 to 2.2 GHz at code 63. CI runs it at tt and ``make bw`` at
+the other corners (design of commit 88fa987, extracted array, 5.6 minutes on 8 cores). The drain
+stays within its limits (0.48 V while conducting, 3.3 V peak) over the whole range at every corner,
+the closest being 0.620 V at ss_cold and 3.10 V at ff_hot, both at 1.8 GHz. At the slow corners the
+output power falls steeply above 2.0 GHz (6.4 dB at 2.2 GHz at ss_cold), and the 1 dB bandwidth is
+212 MHz at ss_cold and 201 MHz at ss_hot. These runs do not separate the shorter pulse, whose slow
+edges take a larger part of it, from the match's shift at the wcs MIM corner.
+
+.. list-table:: Output power (dBm), drain minimum / peak (V)
+   :header-rows: 1
+
+   * - Carrier
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 1.8 GHz
+     - 13.10, 0.710 / 2.79
+     - 12.25, 0.620 / 2.48
+     - 11.92, 0.665 / 2.44
+     - 13.29, 0.797 / 3.10
+   * - 1.9 GHz
+     - 13.34, 0.716 / 2.76
+     - 12.07, 0.671 / 2.44
+     - 11.67, 0.718 / 2.40
+     - 13.69, 0.783 / 3.06
+   * - 2.0 GHz
+     - 13.38, 0.734 / 2.74
+     - 11.43, 0.731 / 2.43
+     - 10.93, 0.780 / 2.39
+     - 13.88, 0.796 / 3.01
+   * - 2.1 GHz
+     - 13.33, 0.733 / 2.74
+     - 9.92, 0.761 / 2.46
+     - 9.30, 0.820 / 2.40
+     - 13.94, 0.839 / 3.00
+   * - 2.2 GHz
+     - 13.26, 0.643 / 2.83
+     - 5.01, 0.814 / 2.32
+     - 4.75, 0.848 / 2.30
+     - 13.91, 0.879 / 3.03
+   * - 1 dB bandwidth (MHz)
+     - 400
+     - 212
+     - 201
+     - 400
 
 Pulse and drive
 ---------------
@@ -505,10 +552,8 @@ Reference current
 -----------------
 
 Output power and swing scale with iref. ``make iref`` runs the tx and step benches at ss_cold and
-ff_hot with iref_dc at 90 and 110 uA. The figures are from that target run on the benches and
-circuits of commit 9fc791d (extracted array), on the design before the switch was narrowed to
-36 um and the drivers were scaled by 0.82. The target has not been rerun since, so the figures do
-not show the lower vdd power of the present design.
+ff_hot with iref_dc at 90 and 110 uA. The figures are from that target on the design of commit
+88fa987 (extracted array), and the run took 8.8 minutes on 8 cores (27.7 CPU-minutes).
 
 .. list-table::
    :header-rows: 1
@@ -522,42 +567,44 @@ not show the lower vdd power of the present design.
      - Step settling (LSB)
      - Drain minimum / peak after the step (V)
    * - ss_cold, 90 uA
-     - 10.38
-     - 15.6
-     - 69.9
-     - 0.831 / 2.34
-     - 6.27
-     - 0.08
-     - 0.724 / 2.39
+     - 10.58
+     - 16.6
+     - 68.9
+     - 0.814 / 2.35
+     - 6.44
+     - 0.13
+     - 0.701 / 2.41
    * - ss_cold, 110 uA
-     - 12.03
-     - 20.1
-     - 79.4
-     - 0.671 / 2.49
-     - 8.14
-     - 0.35
-     - 0.585 / 2.53
+     - 12.22
+     - 21.2
+     - 78.4
+     - 0.651 / 2.50
+     - 8.29
+     - 0.18
+     - 0.562 / 2.55
    * - ff_hot, 90 uA
-     - 13.18
-     - 18.0
-     - 115.7
-     - 0.877 / 2.92
-     - 2.11
-     - 0.24
-     - 0.811 / 2.95
+     - 13.03
+     - 18.3
+     - 110.1
+     - 0.905 / 2.91
+     - 1.89
+     - 0.22
+     - 0.827 / 2.94
    * - ff_hot, 110 uA
-     - 14.75
-     - 22.9
-     - 130.2
-     - 0.678 / 3.12
-     - 3.28
-     - 0.36
-     - 0.615 / 3.16
+     - 14.64
+     - 23.4
+     - 124.1
+     - 0.705 / 3.12
+     - 2.94
+     - 0.32
+     - 0.637 / 3.15
 
-On that design the drain limits (0.48 V while conducting, 3.3 V peak) and the settling held at all
-four points. Output power missed 13 dBm at ss_cold at both currents, and efficiency missed 28% at
-every point, as at nominal iref. The target fails on those misses once both corners have run, as it
-is meant to.
+The drain limits (0.48 V while conducting, 3.3 V peak) and the settling hold at all four points.
+Output power misses 13 dBm at ss_cold at both currents, and efficiency misses 28% at every point,
+as at nominal iref. The supply row of 110 mW holds at tt only, but ``signoff sim`` judges every row
+of a bench at the corner that it runs, so it prints that row as missed at ff_hot. The target fails
+on these misses once both corners have run, as it is meant to. At ss_cold the extra 10% of current is worth 4.6 points of efficiency, because the
+drain there has swing to spare (``doc/failures/load_at_limits.rst``).
 
 Model, noise and EVM
 --------------------
@@ -633,24 +680,21 @@ Limitations
 
 The IP misses these rows of the specification, each standing in ``signoff/pending`` with its cause:
 
-- Output power (10.78 dBm at ss_hot) and efficiency (17.1 to 21.9%). The weight-8 cells conduct
-  24 to 25% of the period at the slow corners and 31% at tt, so one load and one unit current
-  cannot give 13 dBm at ss_hot while holding the total power at tt and the drain limits. The unit's
-  I(f0)/Idc of 1.38 to 1.45 also stays below the 1.6 that 28% at ss needs. The attempts are
-  recorded in ``doc/failures/efficiency_attempts.rst`` and ``doc/failures/unit_probe.rst``.
-- The four conduction rows (23.3 to 34.9% against 24 to 26%, a spread across the weights of 9.1
-  to 20.6% and up to 24.0% under mismatch against 0.5%) and the unit's I(f0)/Idc (1.38 at ss_hot
+- Output power (10.94 dBm at ss_hot) and efficiency (17.3 to 21.6%). The array's I(f0)/Idc is 1.44
+  to 1.49 against about 1.9 that 28% at ss_hot needs with the drain swing at its limit, and the
+  slow corners use only part of their swing, because the array's fundamental is 1.30 times larger
+  at ff_hot than at ss_hot and one load must keep the crossing ff_hot_low inside the drain limits.
+  The factor table and the attempts are in ``doc/failures/efficiency_attempts.rst``,
+  ``doc/failures/load_at_limits.rst`` and ``doc/failures/unit_probe.rst``.
+- The four conduction rows (23.7 to 34.9% against 24 to 26%, a spread across the weights of 8.1
+  to 14.7% and up to 18.1% under mismatch against 0.5%) and the unit's I(f0)/Idc (1.39 at ss_hot
   against 1.7), for the same open-loop pulse path (``doc/failures/conduction_attempts.rst``).
-- Carrier DNL under mismatch (model): 0.515 LSB at ss_cold and 0.523 LSB at ss_hot, both in sample
-  18 and the only 2 of the 120 samples over 0.5 LSB. At the slow corners the cells turn on near
-  the top of the gate swing, so gate and threshold mismatch move a cell's carrier weight. In the
-  run of commit 6fe1f49, before the switch and drivers were narrowed, that move reached 6%
-  (``doc/failures/model_dnl_slow_corners.rst``). It has not been read from the present run.
-- Match and choke loss of 1.267 to 1.285 dB against 1.2 dB.
+- Match and choke loss of 1.267 to 1.285 dB against 1.2 dB. The trap networks that meet it cost
+  drain headroom (``doc/failures/load_at_limits.rst``).
 
 The sign-off run also stays open on one fault entry. pulse_no_inverter cannot show a catch,
 because conduction_high fails without the fault, and pulse_no_inverter_reset catches the same
-patch. The project's stretch row on vdd sensitivity is missed at ss_cold (0.089 LSB a mV against
+patch. The project's stretch row on vdd sensitivity is missed at ss_cold (0.082 LSB a mV against
 0.037, vstep bench, extracted array). Stretch rows do not hold sign-off open, and the drivers'
 bleeders are kept until that figure is about ten times lower.
 

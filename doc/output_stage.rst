@@ -249,19 +249,19 @@ the driver stay as they are.
      - 20.1 / 21.4
      - 36.2 / 38.5
    * - conduction, lowest to highest weight, 0.82 / 0.94 (%)
-     - 31.2-34.9 / 31.6-35.0
+     - 31.2-34.9 / 31.6-34.9
      - 23.3-26.1 / 23.7-25.7
      - 24.0-29.2 / 24.2-28.0
      - 29.3-32.1 / 29.2-31.9
    * - conduction spread, 0.82 / 0.94 (%)
      - 11.4 / 10.3
-     - 11.7 / 8.0
-     - 20.6 / 14.5
+     - 11.7 / 8.1
+     - 20.6 / 14.7
      - 9.1 / 8.9
 
 The 0.82 figures are from the CI run of commit 03fe509 and the 0.94 figures from ``signoff sim
-signoff/gumra.toml tx`` and ``pulse`` at each corner on a scratch copy with the change (extracted
-array). In the cells deck of ss_hot sample 18 the carrier DNL at code 8 fell from 0.503 to 0.445
+signoff/gumra.toml tx`` and ``pulse`` at each corner on a scratch copy with the change, restated
+from the whole sign-off run of the built change where they differed (extracted array). In the cells deck of ss_hot sample 18 the carrier DNL at code 8 fell from 0.503 to 0.445
 LSB. Scaling by 1.3 gave 0.436 LSB there, but cost 0.5 points of efficiency at tt and gained
 nothing at ss_hot, and scaling the output pmos alone by 1.3 loaded the NAND and made it 0.928 LSB.
 Efficiency at the worst corner rises by 0.2 points and falls by 0.3 points at ff_hot.
