@@ -10,7 +10,7 @@ phase of the clocks, which the IP takes as given, and the bias, not the supply, 
 
 The figures below are from the extracted array (gumra_array drawn in Magic, capacitance only)
 inside the schematics of the other blocks, unless a row says model. They come from the CI run of
-commit 03fe509 unless a section names an earlier run. The IP is not signed off: the sign-off run
+commit 4906dfd unless a section names another run. The IP is not signed off: the sign-off run
 ends in SIGNOFF OPEN, and the limits that are missed are listed under Limitations.
 
 .. code-block:: text
@@ -104,7 +104,7 @@ Results
 -------
 
 The table gives every row of the specification and the project's own rows, from the CI run of
-commit 03fe509: ``.ci/run`` on a clean clone, one whole ``signoff run signoff/gumra.toml`` with fixed
+commit 4906dfd: ``.ci/run`` on a clean clone, one whole ``signoff run signoff/gumra.toml`` with fixed
 seeds. Power, efficiency and the drain voltages are at code 63 unless a row says otherwise. Rows
 marked model come from the model fitted at that corner, and the rest from the transistors with the
 extracted array. The DNL rows give the worst of 30 fixed-seed mismatch samples. The run's own
@@ -124,59 +124,66 @@ is the extracted one.
      - Bench
    * - Output power at code 63 (dBm)
      - at least 13
-     - 13.36
-     - 11.29
-     - 10.78
-     - 13.87
+     - 13.41
+     - 11.45
+     - 10.94
+     - 13.89
      - tx
    * - Efficiency, all supplies (%)
      - at least 28
-     - 21.9
-     - 18.8
-     - 17.1
-     - 21.2
+     - 21.6
+     - 18.9
+     - 17.3
+     - 20.9
      - tx
    * - Total supply power (mW)
      - at most 110 at tt
-     - 99.3
-     - 71.7
-     - 69.8
-     - 114.9
+     - 101.2
+     - 73.8
+     - 71.8
+     - 117.2
      - tx
    * - vdd / vcasc power (mW)
      -
-     - 27.9 / 71.3
-     - 20.5 / 51.2
-     - 20.1 / 49.6
-     - 36.2 / 78.7
+     - 29.6 / 71.7
+     - 21.7 / 52.0
+     - 21.4 / 50.4
+     - 38.4 / 78.7
      - tx
    * - AM-PM, codes 8 to 63 (deg)
      - at most 12
-     - 3.08
-     - 7.05
-     - 6.07
-     - 2.21
+     - 3.20
+     - 7.32
+     - 6.27
+     - 2.27
      - tx
    * - Drain minimum while conducting (V)
      - at least 0.48
-     - 0.739
-     - 0.739
-     - 0.787
-     - 0.797
+     - 0.734
+     - 0.729
+     - 0.779
+     - 0.800
      - tx
    * - Drain peak (V)
      - at most 3.3
-     - 2.74
-     - 2.42
+     - 2.75
+     - 2.43
      - 2.38
      - 3.02
      - tx
    * - Drain fundamental at f0, amplitude (V)
      -
-     - 1.01
-     - 0.757
-     - 0.714
+     - 1.02
+     - 0.771
+     - 0.727
      - 1.13
+     - tx
+   * - Array fundamental in phase with the drain (mA)
+     -
+     - 57.3
+     - 47.7
+     - 44.9
+     - 58.3
      - tx
    * - Rising steps over codes 8 to 63
      - at least 7
@@ -187,31 +194,31 @@ is the extracted one.
      - tx
    * - Settling in the first word after a 0 to 63 or 63 to 0 step (LSB)
      - at most 0.5
-     - 0.24
+     - 0.25
      - 0.07
-     - 0.07
+     - 0.10
      - 0.26
      - step
    * - Drain minimum / peak after the step (V)
      - 0.48 / 3.3
-     - 0.625 / 2.80
-     - 0.629 / 2.48
-     - 0.679 / 2.42
-     - 0.712 / 3.05
+     - 0.621 / 2.80
+     - 0.625 / 2.48
+     - 0.663 / 2.43
+     - 0.722 / 3.05
      - step
    * - Carrier change for a 10 mV vdd step at code 63 (LSB a mV, stretch)
      - at most 0.037
      -
-     - 0.089
+     - 0.082
      -
      -
      - vstep
    * - Ripple sideband, 50 mV at 50 MHz on vcasc (dBc)
      - at most -40
-     - -49.8
-     - -46.9
+     - -49.7
+     - -47.1
      - -47.3
-     - -51.7
+     - -51.6
      - ripple
    * - Worst DC DNL over 30 samples (LSB)
      - at most 0.5
@@ -229,44 +236,44 @@ is the extracted one.
      - dnl
    * - Worst carrier DNL over 30 samples (LSB, model)
      - at most 0.5
-     - 0.426
-     - 0.515
-     - 0.523
-     - 0.359
+     - 0.420
+     - 0.480
+     - 0.487
+     - 0.356
      - model_dnl
    * - Model against transistors, power (dB)
      - at most 0.5
-     - 0.42
-     - 0.29
+     - 0.43
      - 0.28
+     - 0.26
      - 0.39
      - model
    * - Model against transistors, phase (deg)
      - at most 3
      - 1.35
-     - 1.15
-     - 0.91
+     - 1.22
+     - 0.98
      - 1.89
      - model
    * - EVM, 16-QAM polar record (dB, model, stretch)
      - at most -25
-     - -37.4
-     - -33.5
-     - -35.6
-     - -40.4
+     - -37.5
+     - -33.6
+     - -35.7
+     - -40.5
      - evm
    * - Conduction, lowest to highest over the weights (%)
      - 24 to 26
-     - 31.2 to 34.9
-     - 23.3 to 26.1
-     - 24.0 to 29.2
-     - 29.3 to 32.1
+     - 31.6 to 34.9
+     - 23.7 to 25.7
+     - 24.2 to 28.0
+     - 29.2 to 31.9
      - pulse
    * - Unit I(f0)/Idc, worst weight
      - at least 1.7
      - 1.39
      - 1.45
-     - 1.38
+     - 1.39
      - 1.40
      - pulse
    * - Drain load at f0 (ohm)
@@ -290,7 +297,14 @@ is the extracted one.
      - 1.268
      - 1.285
      - match
-   * - Runt pulses at word changes
+   * - Runt pulses at word changes, decoder at 120 and 450 ps
+     - none
+     -
+     -
+     - 0
+     - 0
+     - word
+   * - Runt pulses at word changes, decoder at its own times (ss_hot 550 and 700 ps, ff_hot 230 and 300 ps)
      - none
      -
      -
@@ -374,6 +388,57 @@ edges take a larger part of it, from the match's shift at the wcs MIM corner.
      - 201
      - 400
 
+Efficiency budget
+-----------------
+
+Efficiency at code 63 is the product of the drain efficiency, the match's share of the drain's
+fundamental power and the vcasc share of the supply power. The drain efficiency is half of V1/vcasc
+times the array's I(f0)/Idc times the power factor, with I(f0) the part of the array's drain current
+in phase with the drain. The tx bench prints each factor, and the figures are from the CI run named
+under Results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Factor (tx bench)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Array I(f0)/Idc
+     - 1.44
+     - 1.49
+     - 1.45
+     - 1.46
+   * - V1/vcasc
+     - 0.565
+     - 0.476
+     - 0.449
+     - 0.573
+   * - Drain efficiency (%)
+     - 40.6
+     - 35.3
+     - 32.4
+     - 42.0
+   * - Match and choke loss in the transient (dB)
+     - 1.24
+     - 1.19
+     - 1.19
+     - 1.30
+   * - vdd share of the supply power (%)
+     - 29.2
+     - 29.4
+     - 29.8
+     - 32.8
+   * - Efficiency (%)
+     - 21.6
+     - 18.9
+     - 17.3
+     - 20.9
+
+At ss_hot, 28% with the drain swing at its limit (V1/vcasc near 0.55), 1.2 dB of loss and a 30%
+vdd share needs an array I(f0)/Idc of about 1.9 (``doc/failures/efficiency_attempts.rst``).
+
 Pulse and drive
 ---------------
 
@@ -394,37 +459,37 @@ ten drivers, divided by the 63 units. The figures are from the CI run named unde
      - ff_hot
    * - Pulse net above half vdd (% of the period)
      - 31.1
-     - 32.9
-     - 32.6
+     - 32.7
+     - 32.5
      - 28.7
    * - Conduction against the net, weight 1 (points)
      - +3.8
-     - -6.7
-     - -3.4
-     - +3.4
+     - -7.0
+     - -4.5
+     - +2.9
    * - Conduction against the net, weight 2 (points)
-     - +0.1
-     - -9.6
-     - -8.7
-     - +3.0
+     - +1.0
+     - -9.0
+     - -8.2
+     - +3.2
    * - Conduction against the net, weight 4 (points)
-     - +0.3
-     - -8.7
-     - -7.9
-     - +1.5
-   * - Conduction against the net, weight 8 (points)
-     - +0.2
-     - -8.5
-     - -7.6
      - +0.6
+     - -8.2
+     - -7.4
+     - +1.4
+   * - Conduction against the net, weight 8 (points)
+     - +0.5
+     - -8.1
+     - -7.3
+     - +0.5
    * - vdd power of the pulse generator and drivers (uW a unit)
-     - 370
-     - 277
-     - 273
-     - 475
+     - 392
+     - 294
+     - 290
+     - 505
 
-At the slow corners every cell conducts 3.4 to 9.6 points less than the net is wide, because the
-switch turns on near the top of its gate swing. At tt and ff_hot the weight-1 cell conducts 3.4 to
+At the slow corners every cell conducts 4.5 to 9.0 points less than the net is wide, because the
+switch turns on near the top of its gate swing. At tt and ff_hot the weight-1 cell conducts 2.9 to
 3.8 points longer than the net.
 
 Back-off
@@ -433,8 +498,8 @@ Back-off
 The carrier follows the code with the AM-PM shown below, which is largest at the slow corners, where
 the rail bounce moves the pulse edges most. Supply power at back-off is set by the drivers' bleeders,
 which hold the vdd current nearly constant across word steps so that vdd does not ring. vdd power is
-therefore highest at low codes. At tt it is 48.5 mW at code 8 against 27.9 mW at code 63, while the
-vcasc power falls from 71.3 to 9.2 mW. Efficiency at code 32 (6 dB of back-off) is 5.8 to 7.4%.
+therefore highest at low codes. At tt it is 48.8 mW at code 8 against 29.6 mW at code 63, while the
+vcasc power falls from 71.7 to 9.2 mW. Efficiency at code 32 (6 dB of back-off) is 6.0 to 7.4%.
 The tables give efficiency, all supplies included, and vdd power at each stepped code, from the tx
 bench of the CI run named under Results (extracted array).
 
@@ -452,40 +517,40 @@ bench of the CI run named under Results (extracted array).
      - 0.5
      - 0.5
    * - 16
-     - 2.1
+     - 2.2
      - 1.8
-     - 1.7
+     - 1.8
      - 2.0
    * - 24
      - 4.5
+     - 3.8
      - 3.7
-     - 3.6
-     - 4.3
+     - 4.2
    * - 32
      - 7.4
-     - 6.2
-     - 5.8
-     - 7.1
+     - 6.3
+     - 6.0
+     - 7.0
    * - 40
-     - 10.8
-     - 9.1
-     - 8.5
-     - 10.4
+     - 10.7
+     - 9.2
+     - 8.6
+     - 10.2
    * - 48
-     - 14.5
-     - 12.2
-     - 11.3
-     - 14.0
-   * - 56
-     - 18.4
-     - 15.6
      - 14.4
-     - 17.8
+     - 12.4
+     - 11.5
+     - 13.8
+   * - 56
+     - 18.2
+     - 15.8
+     - 14.6
+     - 17.6
    * - 63
-     - 21.9
-     - 18.8
-     - 17.1
-     - 21.2
+     - 21.6
+     - 18.9
+     - 17.3
+     - 20.9
 
 .. list-table:: vdd power (mW)
    :header-rows: 1
@@ -496,51 +561,51 @@ bench of the CI run named under Results (extracted array).
      - ss_hot
      - ff_hot
    * - 8
-     - 48.5
-     - 34.8
-     - 34.0
-     - 64.8
+     - 48.8
+     - 35.0
+     - 34.2
+     - 65.3
    * - 16
-     - 44.6
-     - 32.9
-     - 32.1
-     - 58.4
+     - 45.2
+     - 33.3
+     - 32.5
+     - 59.1
    * - 24
-     - 41.3
-     - 30.6
-     - 29.9
-     - 54.0
+     - 42.0
+     - 31.1
+     - 30.4
+     - 54.9
    * - 32
-     - 38.5
+     - 39.4
+     - 29.1
      - 28.5
-     - 27.8
-     - 50.3
+     - 51.5
    * - 40
-     - 35.7
-     - 26.4
-     - 25.8
-     - 46.6
+     - 36.7
+     - 27.2
+     - 26.6
+     - 48.0
    * - 48
-     - 32.9
-     - 24.4
-     - 23.9
-     - 42.9
+     - 34.2
+     - 25.3
+     - 24.8
+     - 44.6
    * - 56
-     - 30.2
-     - 22.3
-     - 21.9
-     - 39.3
+     - 31.6
+     - 23.4
+     - 23.0
+     - 41.2
    * - 63
-     - 27.9
-     - 20.5
-     - 20.1
-     - 36.2
+     - 29.5
+     - 21.7
+     - 21.3
+     - 38.4
 
 .. image:: datasheet_curves.png
 
-Output power, efficiency and phase against code. The points are the stepped transient (tx bench,
-extracted array), the dotted lines the model over every code (evm bench), both from the run named
-under Results. ``make plots`` draws this plot and the next from the records of a whole sign-off
+Output power, efficiency, vdd power and phase against code. The points are the stepped transient
+(tx bench, extracted array), the dotted lines the model over every code (evm bench), both from the
+run named under Results. ``make plots`` draws this plot and the next from the records of a whole sign-off
 run.
 
 .. image:: datasheet_drain.png
@@ -622,15 +687,15 @@ the cells of the extracted array.
      - ss_hot
      - ff_hot
    * - Ripple sideband, 50 mV at 50 MHz on vcasc, drain path only (dBc)
-     - -51.8
+     - -51.7
      - -59.7
-     - -56.7
-     - -49.3
+     - -56.5
+     - -49.2
    * - Carrier DNL without mismatch (LSB)
-     - 0.073
-     - 0.127
-     - 0.092
-     - 0.039
+     - 0.072
+     - 0.129
+     - 0.095
+     - 0.038
    * - Noise at 1 MHz offset, estimate (dBc/Hz)
      - -144.9
      - -145.0
@@ -643,8 +708,8 @@ the cells of the extracted array.
      - -158.4
    * - Noise at 10 MHz offset, estimate (dBm/Hz)
      - -144.6
-     - -147.4
-     - -149.5
+     - -147.3
+     - -149.4
      - -144.1
 
 The noise is an estimate from ``.noise`` of the array and bias with the switches held on, shaped
@@ -655,7 +720,7 @@ corner lies near 20 MHz.
 The EVM record is 16-QAM at 25 Msymbol/s with raised-cosine shaping (roll-off 0.35), 400 symbols
 from a fixed seed, ten words a symbol. The envelope is rounded to the 64 codes, the phase path is
 ideal and no predistortion is applied. The 6-bit quantization alone gives -45.9 dB, so the AM-PM of
-the stage sets the EVM, worst at ss_cold (-33.5 dB).
+the stage sets the EVM, worst at ss_cold (-33.6 dB).
 
 Decoder
 -------
@@ -671,7 +736,7 @@ Layout
 
 The drawn core (``make plot``), an 8 by 8 grid of unit slices with a dummy ring, with the 36 um
 switch. In the CI run
-of commit 03fe509 the core passes its own configuration, ``signoff/gumra_array.toml``: no DRC error
+of commit 4906dfd the core passes its own configuration, ``signoff/gumra_array.toml``: no DRC error
 in KLayout's deck, an LVS match in netgen, and a full-scale current of 104.6 mA at tt, 99.4 mA at
 ss_cold and 110.8 mA at ff_hot (extracted array), within 92 to 113 mA (63 units of 1.63 mA, +-10%).
 

@@ -558,8 +558,9 @@ samples, nor tx at ss_cold and ff_hot.
        weight 1 by 70 to 90 ps at ss_hot, and an enable that lands in that window reaches the
        binary and thermometer cells in different cycles. The 0.82 drivers give the same runts.
      - Medium. The decoder's own clock-to-en time in the flow's timing is 0.54 to 0.71 ns at the
-       slow Liberty corner and 0.23 to 0.30 ns at the fast one, so neither window is reached at
-       the corner where it lies.
+       slow Liberty corner and 0.23 to 0.30 ns at the fast one (a scratch query of the flow's
+       routed results with report_checks to each en port, without the 5% derate), so neither
+       window is reached at the corner where it lies.
      - No change to the latch. Two rows run the word bench at the flow's own decoder times, and
        both give 0 runts (``word --corner ss_hot --at dec_delay=550p,625p,700p`` and ``--corner
        ff_hot --at dec_delay=230p,300p``). The 450 ps of word_runts lies below the slow decoder's

@@ -96,7 +96,7 @@ path through the bias, which the ripple bench on the transistors includes.
 Results
 -------
 
-From the CI run of commit 6fe1f49 (extracted array). Power and phase errors are the largest over
+From the CI run of commit 4906dfd (extracted array). Power and phase errors are the largest over
 the eight stepped codes, the phase taken against code 63 in both.
 
 .. list-table::
@@ -108,44 +108,45 @@ the eight stepped codes, the phase taken against code 63 in both.
      - ss_hot
      - ff_hot
    * - Power error (dB)
-     - 0.45
-     - 0.22
-     - 0.22
+     - 0.43
+     - 0.28
+     - 0.26
      - 0.39
    * - Phase error (deg)
-     - 1.49
-     - 1.27
-     - 0.99
-     - 2.04
+     - 1.35
+     - 1.22
+     - 0.98
+     - 1.89
    * - Carrier at code 63, model / transistors (dBm)
-     - 13.92 / 13.47
-     - 11.47 / 11.26
-     - 10.97 / 10.76
-     - 14.41 / 14.02
+     - 13.83 / 13.41
+     - 11.73 / 11.45
+     - 11.20 / 10.94
+     - 14.28 / 13.89
    * - Worst carrier DNL over 30 samples (LSB)
-     - 0.470
-     - 0.554
-     - 0.550
-     - 0.380
+     - 0.420
+     - 0.480
+     - 0.487
+     - 0.356
    * - Nominal carrier DNL, full / reduced model (LSB)
-     - 0.076 / 0.028
-     - 0.114 / 0.090
-     - 0.093 / 0.094
-     - 0.042 / 0.071
+     - 0.072 / 0.027
+     - 0.129 / 0.080
+     - 0.095 / 0.087
+     - 0.038 / 0.062
    * - EVM (dB)
-     - -37.1
-     - -34.4
-     - -36.6
-     - -39.9
+     - -37.5
+     - -33.6
+     - -35.7
+     - -40.5
    * - Rail bounce per ampere of drain current (ohm)
      - 0.93
      - 0.94
      - 0.94
      - 0.90
 
-The model sits above the transistors at code 63 at every corner, by 0.2 to 0.45 dB, and follows
-their AM-PM of 2.5 to 7.2 degrees (``doc/datasheet_curves.png``). The carrier DNL under mismatch
-misses its row in 3 of 120 samples (``signoff/pending``).
+The model sits above the transistors at code 63 at every corner, by 0.26 to 0.42 dB, and follows
+their AM-PM of 2.3 to 7.3 degrees (``doc/datasheet_curves.png``). The carrier DNL under mismatch
+meets its row in all 120 samples, with sample 18 the worst at three corners
+(``doc/failures/model_dnl_slow_corners.rst``).
 
 EVM record
 ----------

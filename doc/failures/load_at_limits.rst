@@ -14,8 +14,9 @@ The crossing ff_hot_low (ff, vdd 1.08 V, vcasc 1.62 V, 85 C, bcs passives) carri
 corner's current into the bcs load, which is the highest of the MIM corners, from the lowest
 cascode supply. With the landed network its settled drain minimum at code 63 is 0.556 V (``tx``)
 and its minimum after a 0 to 63 step is 0.507 V (``step``), against the 0.48 V of the headroom
-rows. A higher load moves that corner below the rows first, so the load has no room to rise while
-the array's fundamental at ff_hot is 1.31 to 1.33 times that at ss_hot.
+rows. With the drivers scaled to 0.94 (weight + 0.25), ``make crossed`` on commit 88fa987 gives
+0.556 V and 0.506 V. A higher load moves that corner below the rows first, so the load has no room
+to rise while the array's fundamental at ff_hot is 1.30 times that at ss_hot.
 
 Trap and match variants
 -----------------------
@@ -91,11 +92,13 @@ output power and efficiency there need, so the landed network stays and ``match_
 Current over corners
 --------------------
 
-At code 63 the array's fundamental in phase with the drain (``tx.array_i1_ma``) is 1.31 to 1.33
-times larger at ff_hot than at ss_hot. Its ratio to the array's DC current (``tx.array_f0_ratio``)
-is 1.43 to 1.44 at both corners, so the spread is in the DC current: the unit's peak current is
-set by the bias, and the cells conduct 24 to 25% of the period at ss against 29 to 31% at ff
-(``pulse``). A load that uses the swing at both ends needs the spread at 1.18 or less. Only a loop
+At code 63 the array's fundamental in phase with the drain (``tx.array_i1_ma``) is 58.3 mA at
+ff_hot and 44.9 mA at ss_hot, 1.30 times larger (1.31 to 1.33 with the drivers at 0.82). Its ratio
+to the array's DC current (``tx.array_f0_ratio``) is 1.46 and 1.45, so the spread is in the DC
+current: the unit's peak current is set by the bias, and the cells conduct 24 to 28% of the period
+at ss_hot against 29 to 32% at ff_hot (``pulse``). The figures are from the CI run of commit
+4906dfd. The crossing ss_hot_bcs shows what the unused swing is worth: the slow transistors into
+the bcs load give 11.76 dBm and 20.3% with a drain minimum of 0.632 V (``doc/crossed_corners.rst``). A load that uses the swing at both ends needs the spread at 1.18 or less. Only a loop
 that sets the mean unit current, or the conduction, narrows it. The conduction loop of
 ``conduction_attempts.rst`` was reviewed and not built, and a mean-current loop needs a sense that
 runs ahead of the rst_n gate, an integrator preset in reset and a plant faster than the 72 ns of

@@ -29,3 +29,11 @@ circuit and not in the fit. The seven 8-unit cells' gate peaks ranged from 0.983
 their fundamental a unit from 0.622 to 0.686 mA in the same order. With the drivers' gate path
 scaled from 0.82 to 0.94 (weight + 0.25), the same deck gave 0.445 LSB, and with 1.07 (a scale of
 1.3 on the old one) 0.436 LSB. The drivers were scaled to 0.94 (``doc/output_stage.rst``).
+
+In the first whole run with the 0.94 drivers, ss_cold sample 18 gave no value: its summed
+quasi-static current had an 11th harmonic at 0.04% of its dc value, under the fit's floor of 0.1%,
+and the fit stopped. A harmonic above the third that sits at such a null of the pulse spectrum now
+carries no response, as the harmonics above the twelfth do (``gumra/model.py``, with a test), and
+that sample gives 0.473 LSB. The CI run of commit 4906dfd gives a worst carrier DNL of 0.420 LSB at
+tt, 0.480 at ss_cold (sample 16), 0.487 at ss_hot and 0.356 at ff_hot (sample 18 at those three),
+so the row is met in all 120 samples.

@@ -18,34 +18,35 @@ rating.
 
 ## Results
 
-The figures below are from the CI run of commit 03fe509 (`.ci/run` on a clean clone, one whole
+The figures below are from the CI run of commit 4906dfd (`.ci/run` on a clean clone, one whole
 `signoff run signoff/gumra.toml` with fixed seeds). The transistor figures use the extracted array:
 gumra_array drawn in Magic, extracted with capacitance only and merged to 33 devices (`make
 layout`), inside the schematic of every other block. Rows marked model come from the model fitted
 at that corner (`doc/model.rst`). Power, efficiency and the drain voltages are at code 63 unless a
-row says otherwise. `doc/datasheet.rst` gives every row, the plots, the operating conditions and the
-reference-current sweep.
+row says otherwise. `doc/datasheet.rst` gives every row, the plots, the operating conditions, the
+carrier sweep and the reference-current sweep.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Output power (dBm) | at least 13 | 13.36 | 11.29 | 10.78 | 13.87 | tx |
-| Efficiency, all supplies (%) | at least 28 | 21.9 | 18.8 | 17.1 | 21.2 | tx |
-| Total supply power (mW) | at most 110 at tt | 99.3 | 71.7 | 69.8 | 114.9 | tx |
-| vdd power, pulse generator, drivers and decoder (mW) | | 27.9 | 20.5 | 20.1 | 36.2 | tx |
-| AM-PM, codes 8 to 63 (deg) | at most 12 | 3.08 | 7.05 | 6.07 | 2.21 | tx |
-| Drain minimum while conducting / peak (V) | 0.48 / 3.3 | 0.739 / 2.74 | 0.739 / 2.42 | 0.787 / 2.38 | 0.797 / 3.02 | tx |
-| Settling after a 0 to 63 or 63 to 0 step (LSB) | at most 0.5 | 0.24 | 0.07 | 0.07 | 0.26 | step |
-| Ripple sideband (dBc) | at most -40 | -49.8 | -46.9 | -47.3 | -51.7 | ripple |
+| Output power (dBm) | at least 13 | 13.41 | 11.45 | 10.94 | 13.89 | tx |
+| Efficiency, all supplies (%) | at least 28 | 21.6 | 18.9 | 17.3 | 20.9 | tx |
+| Total supply power (mW) | at most 110 at tt | 101.2 | 73.8 | 71.8 | 117.2 | tx |
+| vdd power, pulse generator, drivers and decoder (mW) | | 29.6 | 21.7 | 21.4 | 38.4 | tx |
+| Drain fundamental (V) / array fundamental in phase with it (mA) | | 1.016 / 57.3 | 0.771 / 47.7 | 0.727 / 44.9 | 1.134 / 58.3 | tx |
+| AM-PM, codes 8 to 63 (deg) | at most 12 | 3.20 | 7.32 | 6.27 | 2.27 | tx |
+| Drain minimum while conducting / peak (V) | 0.48 / 3.3 | 0.734 / 2.75 | 0.729 / 2.43 | 0.779 / 2.38 | 0.800 / 3.02 | tx |
+| Settling after a 0 to 63 or 63 to 0 step (LSB) | at most 0.5 | 0.25 | 0.07 | 0.10 | 0.26 | step |
+| Ripple sideband (dBc) | at most -40 | -49.7 | -47.1 | -47.3 | -51.6 | ripple |
 | Worst DC DNL over 30 samples (LSB) | at most 0.5 | 0.365 | 0.419 | 0.276 | 0.261 | dnl |
-| Worst carrier DNL over 30 samples (LSB, model) | at most 0.5 | 0.426 | 0.515 | 0.523 | 0.359 | model_dnl |
-| Model against transistors, power / phase (dB / deg) | 0.5 / 3 | 0.42 / 1.35 | 0.29 / 1.15 | 0.28 / 0.91 | 0.39 / 1.89 | model |
-| EVM, 16-QAM polar record (dB, model, stretch) | at most -25 | -37.4 | -33.5 | -35.6 | -40.4 | evm |
-| Conduction, lowest to highest weight (%) | 24 to 26 | 31.2 to 34.9 | 23.3 to 26.1 | 24.0 to 29.2 | 29.3 to 32.1 | pulse |
-| Pulse net width at half vdd (%) | | 31.1 | 32.9 | 32.6 | 28.7 | pulse |
-| Unit I(f0)/Idc, worst weight | at least 1.7 | 1.39 | 1.45 | 1.38 | 1.40 | pulse |
-| Carrier change for a vdd step (LSB/mV, stretch) | at most 0.037 | | 0.089 | | | vstep |
+| Worst carrier DNL over 30 samples (LSB, model) | at most 0.5 | 0.420 | 0.480 | 0.487 | 0.356 | model_dnl |
+| Model against transistors, power / phase (dB / deg) | 0.5 / 3 | 0.43 / 1.35 | 0.28 / 1.22 | 0.26 / 0.98 | 0.39 / 1.89 | model |
+| EVM, 16-QAM polar record (dB, model, stretch) | at most -25 | -37.5 | -33.6 | -35.7 | -40.5 | evm |
+| Conduction, lowest to highest weight (%) | 24 to 26 | 31.6 to 34.9 | 23.7 to 25.7 | 24.2 to 28.0 | 29.2 to 31.9 | pulse |
+| Pulse net width at half vdd (%) | | 31.1 | 32.7 | 32.5 | 28.7 | pulse |
+| Unit I(f0)/Idc, worst weight | at least 1.7 | 1.39 | 1.45 | 1.39 | 1.40 | pulse |
+| Carrier change for a vdd step (LSB/mV, stretch) | at most 0.037 | | 0.082 | | | vstep |
 | Match and choke loss (dB) | at most 1.2 | 1.267 | 1.268 | 1.268 | 1.285 | match |
-| Runt pulses at word changes | none | | | 0 | 0 | word |
+| Runt pulses at word changes, decoder at 120 / 450 ps and at its own times | none | | | 0 | 0 | word |
 | Array current in reset (mA) | at most 0.1 | 0.032 | | 0.049 | 0.036 | reset |
 | Decoder bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | logic |
 | Decoder route violations, setup / hold slack (ns) | 0, at least 0 | 0, 0.965 / 0.110 | | | | flow |
@@ -60,20 +61,21 @@ The sign-off run ends in SIGNOFF OPEN: every item that fails stands in `signoff/
 worst value, and nothing is signed off. The drawn core alone passes its own configuration,
 `signoff/gumra_array.toml` (SIGNOFF PASS).
 
-The whole circuit works at every corner on the extracted array, and DC DNL, AM-PM, ripple, headroom,
-drain peak, total power at tt, word changes, reset, the full-scale spread and the settling after a
-full-scale word step meet their limits. The model agrees with the transistors within 0.43 dB and
-1.9 degrees at every corner, the decoder passes its testbench, its reset test and the stock flow,
-and the planted faults in the model and the decoder are caught. Output power, efficiency and the
-conduction rows miss, each after three recorded attempts (`doc/failures/efficiency_attempts.rst`,
+The whole circuit works at every corner on the extracted array, and DC DNL, the model's carrier
+DNL, AM-PM, ripple, headroom, drain peak, total power at tt, word changes, reset, the full-scale
+spread and the settling after a full-scale word step meet their limits. The model agrees with the
+transistors within 0.43 dB and 1.9 degrees at every corner, the decoder passes its testbench, its
+reset test and the stock flow, and the planted faults in the model and the decoder are caught.
+Output power, efficiency and the conduction rows miss, each after three or more recorded attempts
+(`doc/failures/efficiency_attempts.rst`, `doc/failures/load_at_limits.rst`,
 `doc/failures/conduction_attempts.rst`, `doc/failures/unit_probe.rst`). At the slow corners the
-pulse net and each driver stage take about a fifth of the period to switch, so the unit current is
-close to a triangle, its fundamental over its mean is 1.38 to 1.45 against the 1.6 that 28% needs,
-and the cells conduct 24 to 25% (weight 8) against 31% at tt. One load and one unit current then
-cannot give 13 dBm at ss_hot while holding total power at tt and the drain limits. The same
-slow-corner pulse makes the model's carrier DNL miss in 2 of 120 samples. The settling after a word
-step rests on a bleeder in each driver that holds the vdd current nearly constant, so vdd power at
-low codes is higher than at code 63 (`doc/failures/supply_ringing.rst`), and the first word change
+pulse net and each driver stage take about a fifth of the period to switch, so the array's
+fundamental over its mean is 1.44 to 1.49 against about 1.9 that 28% at ss_hot needs, and the cells
+conduct 24 to 26% against 31% at tt. The array's fundamental is then 1.30 times larger at ff_hot
+than at ss_hot, and one load must keep fast transistors at the lowest cascode supply inside the
+drain limits, so the slow corners use only part of their swing. The settling after a word step
+rests on a bleeder in each driver that holds the vdd current nearly constant, so vdd power at low
+codes is higher than at code 63 (`doc/failures/supply_ringing.rst`), and the first word change
 should come at least 10 ns after reset release.
 
 ## Running it
