@@ -38,6 +38,10 @@ vm4 drain_src d4 0
 vm8 drain_src d8 0
 vmrest drain_src drest 0
 
+* 1 pS from every node to ground, because the cells that are off left the first time point
+* without a solution in some runs at ss_cold
+.option rshunt=1e12
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -17,3 +17,12 @@ with a scale of 0.943 had passed. The deck from that run passed with a 0.5 ps pr
 with gmin at 1e-13, and failed with the step capped at 1.5 ps (scratch copies of the run folder,
 ngspice alone). The print step is now 0.5 ps, which leaves the figures and the time of the run as
 they were.
+
+The CI run of commit 5edcc46 then stopped ss_cold sample 3 at its initial time point, on the same
+branch, although the CI run of 4906dfd had run the same deck through. Magic writes the extracted
+capacitors in another order from one extraction to the next, so the two runs solved the same
+circuit with the matrix in another order, and their figures differ in the fifth digit (AM-PM
+7.32037 against 7.32038 degrees at ss_cold). The deck now sets rshunt to 1e12 ohm, which gives
+every node 1 pS to ground. With it, the deck of that sample from the CI run and the nominal ss_cold
+deck that had stopped with a 1 ps print step both ran through, and the tt figures were unchanged
+to six digits (scratch copies of the run folders, ngspice alone).
