@@ -341,8 +341,9 @@ given in ``doc/crossed_corners.rst``.
 Carrier frequency
 ~~~~~~~~~~~~~~~~~
 
-The bw bench steps the carrier from 1.8 to 2.2 GHz at code 63. CI runs it at tt and ``make bw`` at
-the other corners (design of commit 88fa987, extracted array, 5.6 minutes on 8 cores). The drain
+The bw bench steps the carrier from 1.8 to 2.2 GHz at code 63. CI runs it at tt (the column below
+is from the CI run named under Results) and ``make bw`` at the other corners (design of commit
+88fa987, extracted array, 5.6 minutes on 8 cores). The drain
 stays within its limits (0.48 V while conducting, 3.3 V peak) over the whole range at every corner,
 the closest being 0.620 V at ss_cold and 3.10 V at ff_hot, both at 1.8 GHz. At the slow corners the
 output power falls steeply above 2.0 GHz (6.4 dB at 2.2 GHz at ss_cold), and the 1 dB bandwidth is

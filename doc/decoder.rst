@@ -69,7 +69,8 @@ Every transistor bench that holds the decoder (tx, ripple, bw, step, word, reset
 transient of the model bench) runs the RTL through ngspice's d_cosim (``netlist/gumra_dec.spice``).
 The registers' clock-to-output time is the bench parameter dec_delay, which the word bench sets to
 120 and 450 ps, and to the flow's own clock-to-en times at each end (0.54 to 0.71 ns at the slow
-Liberty corner and 0.23 to 0.30 ns at the fast one, from clk_w at the pin with the clock tree), run
+Liberty corner and 0.23 to 0.30 ns at the fast one, from clk_w at the pin with the clock tree, a
+scratch query of the routed results of the CI run of commit 00fcf31 without the 5% derate), run
 as 550 and 700 ps at ss_hot and 230 and 300 ps at ff_hot. Between 300 and 315 ps at ss_hot and
 between 405 and 415 ps at ff_hot a word change leaves runts (``doc/design_review.rst``, F1), and
 neither window is reached by the decoder at that corner. The flow's synthesised netlist was tried in its place and toggled en9 between clock

@@ -214,8 +214,9 @@ Driver scale for the slow corners
 
 At ss the switch gates peak at about 1.0 V within the pulse, below vdd, and the cells conduct only
 near the top of that swing. A cell's carrier weight then follows its driver's gate amplitude as
-much as its current source. In ss_hot mismatch sample 18, the model's worst carrier DNL (0.523
-LSB, at code 8) was checked on the transistors with the model's own cells deck, every rail ideal
+much as its current source. In ss_hot mismatch sample 18 of the CI run of commit 00fcf31
+(extracted array), the model's worst carrier DNL (0.523 LSB, at code 8) was checked on the
+transistors with the model's own cells deck, every rail ideal
 and the drain held at vcasc, running the cells of codes 7, 8 and 63. The transistors gave 0.503 LSB
 at code 8, so the model reads the cells correctly and the spread is in the circuit. The seven
 8-unit cells' gate peaks spread from 0.983 to 1.014 V, and their fundamental a unit from 0.622 to

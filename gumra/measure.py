@@ -94,11 +94,16 @@ def mean_power(t, v, i, t_start, t_stop, cycles):
     return -float(np.mean(vs * current))
 
 
+def carrier_power(amplitude, load=LOAD_OHM):
+    """Mean power of a carrier of this peak amplitude in the load."""
+    return amplitude ** 2 / (2.0 * load)
+
+
 def efficiency_pct(amplitude, supply):
     """Carrier power into the load over the supply power, in percent."""
     if supply <= 0:
         raise MeasureError("supply power is not positive")
-    return 100.0 * amplitude ** 2 / (2.0 * LOAD_OHM) / supply
+    return 100.0 * carrier_power(amplitude) / supply
 
 
 def phasor_power(voltage, current):

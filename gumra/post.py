@@ -111,7 +111,7 @@ def tx(folder):
     emit("array_f0_ratio", i1_active / idc)
     emit("v1_over_vcasc", abs(v1) / vcasc)
     emit("drain_eff_pct", 100.0 * pdrain / pvcasc)
-    emit("match_tx_loss_db", 10.0 * math.log10(pdrain / (amplitudes[-1] ** 2 / (2.0 * m.LOAD_OHM))))
+    emit("match_tx_loss_db", 10.0 * math.log10(pdrain / m.carrier_power(amplitudes[-1])))
     emit("vdd_share_pct", 100.0 * pvdd / (pvdd + pvcasc))
     emit("ampm_deg", m.phase_spread(phases[::-1]))
     for code, phase in zip(m.STEPPED_CODES, phases):

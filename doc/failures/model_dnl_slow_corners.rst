@@ -23,7 +23,8 @@ worst at every corner and 2 of the 120 samples above the limit. The worst DC DNL
 
 The model was checked against the transistors in ss_hot sample 18. Its own cells deck, with every
 rail ideal and the drain held at vcasc, was run with the cells of codes 7, 8 and 63 on, from a
-scratch copy of that sample's run folder (the copy and its script are not committed). The
+scratch copy of that sample's run folder in the CI run of commit 00fcf31 (extracted array; the copy
+and its script are not committed). The
 transistors gave a DNL of 0.503 LSB at code 8 against the model's 0.523, so the spread is in the
 circuit and not in the fit. The seven 8-unit cells' gate peaks ranged from 0.983 to 1.014 V, and
 their fundamental a unit from 0.622 to 0.686 mA in the same order. With the drivers' gate path

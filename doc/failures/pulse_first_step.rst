@@ -25,4 +25,6 @@ circuit with the matrix in another order, and their figures differ in the fifth 
 7.32037 against 7.32038 degrees at ss_cold). The deck now sets rshunt to 1e12 ohm, which gives
 every node 1 pS to ground. With it, the deck of that sample from the CI run and the nominal ss_cold
 deck that had stopped with a 1 ps print step both ran through, and the tt figures were unchanged
-to six digits (scratch copies of the run folders, ngspice alone).
+to six digits (scratch copies of the run folders, ngspice alone). The 0.5 ps print step of the
+attempt before stays, because every CI run since has used it, and rshunt with the 1 ps step was
+tried only on the nominal deck.
