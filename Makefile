@@ -104,5 +104,11 @@ iref: deps rtl layout
 	  signoff sim signoff/gumra.toml tx step --corner $$corner --at iref_dc=90u,110u -j 4 --out $(BUILD)/iref/$$corner || status=1; \
 	done; exit $$status
 
+# word changes at ss_hot and ff_hot over the decoder's own delay range, every 5 ps, outside CI;
+# fails on any runt or failed run once the table is written
+.PHONY: word_sweep
+word_sweep: deps rtl layout
+	bash benches/word_sweep.sh $(BUILD)/word_sweep
+
 clean:
 	rm -rf $(BUILD)

@@ -86,9 +86,10 @@ let stuck = stuck_avg * 1000
 let running = off_avg * 1000
 let powerup = powerup_avg * 1000
 
-* the row takes the worse of the two cases
+* the row takes the case of larger magnitude with its sign, so that a current out of
+* the drain fails the row rather than hiding behind the other case
 let off = running
-if powerup > running
+if abs(powerup) > abs(running)
   let off = powerup
 end
 echo "stuck_current_ma = $&stuck"

@@ -20,7 +20,7 @@ rcode5 code_src code5 1k
 .tran 5p 70n
 
 .control
-save rfout clk_i clk_q xdut.drain xdut.g9 code0 code1 code2 code3 code4 code5 vvdd#branch vvcasc#branch vdd_src vcasc_src
+save rfout clk_i clk_q xdut.drain xdut.g9 code0 code1 code2 code3 code4 code5 vvdd#branch vvcasc#branch vdd_src vcasc_src vcasc
 run
 
 let drain = v(xdut.drain)
@@ -29,9 +29,11 @@ let ivdd = i(vvdd)
 let ivcasc = i(vvcasc)
 let vvdd = v(vdd_src)
 let vvcasc = v(vcasc_src)
+* vcasc on the die, after the bond wire
+let vcasc_chip = v(vcasc)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata ripple.dat rfout clk_i clk_q drain gate code0 code1 code2 code3 code4 code5 ivdd ivcasc vvdd vvcasc
+wrdata ripple.dat rfout clk_i clk_q drain gate code0 code1 code2 code3 code4 code5 ivdd ivcasc vvdd vvcasc vcasc_chip
 .endc
 .end

@@ -8,6 +8,8 @@ STEPPED_CODES = (8, 16, 24, 32, 40, 48, 56, 63)
 CELL_WEIGHTS = (1, 2, 4, 8, 8, 8, 8, 8, 8, 8)
 SAMPLES_PER_CYCLE = 128
 CONDUCTION_SAMPLES = 8192
+STEADY_CYCLES = 3
+RUNT_LSB = 0.5
 
 
 class MeasureError(ValueError):
@@ -73,6 +75,15 @@ def power_dbm(amplitude, load=LOAD_OHM):
     if amplitude <= 0:
         raise MeasureError("no carrier")
     return 10.0 * math.log10(amplitude ** 2 / (2.0 * load) / 1e-3)
+
+
+def dbc(amplitude, carrier):
+    """Level of a tone against the carrier, from their amplitudes."""
+    if carrier <= 0:
+        raise MeasureError("no carrier")
+    if amplitude <= 0:
+        raise MeasureError("tone of zero amplitude")
+    return 20.0 * math.log10(amplitude / carrier)
 
 
 def wrap_degrees(angle):
@@ -276,45 +287,92 @@ def cycle_edges_between_pulses(t, gates, edges, vdd):
     return moved[moved <= t[-1]]
 
 
-def cycle_codes(t, gates, edges, vdd):
-    """Per carrier cycle, the code that the switch gates carried, or None where a gate pulse was cut.
+def time_above(t, v, level, start, stop):
+    """Time that v, taken as piecewise linear, spends above level between start and stop."""
+    if start < t[0] or stop > t[-1] or stop <= start:
+        raise MeasureError("window outside the record")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)])) - level
+    a, b, step = values[:-1], values[1:], np.diff(times)
+    high = (a > 0) & (b > 0)
+    rise = (a <= 0) & (b > 0)
+    fall = (a > 0) & (b <= 0)
+    total = step[high].sum()
+    total += (step[rise] * b[rise] / (b[rise] - a[rise])).sum()
+    total += (step[fall] * a[fall] / (a[fall] - b[fall])).sum()
+    return float(total)
 
-    A gate is on in a cycle when it peaks above 90% of vdd for at least 80% of the usual width, off
-    when it stays below 20% of vdd, and cut otherwise.
-    """
+
+def gate_shapes(t, gates, edges, vdd):
+    """Per cycle and cell, the gate's peak and its time above half vdd."""
     if len(gates) != len(CELL_WEIGHTS):
         raise MeasureError("need one gate a cell")
-    shapes = []
-    for start, stop in zip(edges[:-1], edges[1:]):
-        row = []
-        for gate in gates:
-            _, samples = resample(t, gate, start, stop, 1)
-            row.append((samples.max(), np.mean(samples > 0.5 * vdd)))
-        shapes.append(row)
-    full = [width for row in shapes for peak, width in row if peak >= 0.9 * vdd]
-    nominal = float(np.median(full)) if full else 0.0
-    result = []
-    for row in shapes:
-        code = 0
-        for weight, (peak, width) in zip(CELL_WEIGHTS, row):
-            if peak < 0.2 * vdd:
-                continue
-            if peak < 0.9 * vdd or width < 0.8 * nominal:
-                code = None
+    if len(edges) < 2 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("need two increasing cycle edges")
+    if not all(np.all(np.isfinite(gate)) for gate in gates):
+        raise MeasureError("gate value that is not finite")
+    peaks = np.zeros((len(edges) - 1, len(gates)))
+    widths = np.zeros_like(peaks)
+    for row, (start, stop) in enumerate(zip(edges[:-1], edges[1:])):
+        inside = (t > start) & (t < stop)
+        for cell, gate in enumerate(gates):
+            ends = np.interp([start, stop], t, gate)
+            peaks[row, cell] = max(ends.max(), gate[inside].max(initial=-np.inf))
+            widths[row, cell] = time_above(t, gate, 0.5 * vdd, start, stop)
+    return peaks, widths
+
+
+def cycle_units(t, gates, edges, vdd):
+    """Per carrier cycle, the units that the switch gates carried, or None for a cycle with a pulse
+    that crossed half vdd but peaked more than 0.1 vdd below its cell's steady peak.
+
+    Each cell counts its weight times its width at half vdd over its own steady width. The steady
+    width and peak are the medians over the last STEADY_CYCLES cycles of the window where the cell
+    is on in all of them, else over the first STEADY_CYCLES, else those of the other cells.
+    """
+    peaks, widths = gate_shapes(t, gates, edges, vdd)
+    if len(widths) < STEADY_CYCLES:
+        raise MeasureError(f"fewer than {STEADY_CYCLES} cycles")
+    steady_width = np.full(len(gates), np.nan)
+    steady_peak = np.full(len(gates), np.nan)
+
+    # the settled new code first, because its width can differ from the old code's by a few percent
+    for cell in range(len(gates)):
+        for rows in (slice(-STEADY_CYCLES, None), slice(0, STEADY_CYCLES)):
+            if np.all(widths[rows, cell] > 0):
+                steady_width[cell] = np.median(widths[rows, cell])
+                steady_peak[cell] = np.median(peaks[rows, cell])
                 break
-            code += weight
-        result.append(code)
+    known = np.isfinite(steady_width)
+    if not known.any():
+        raise MeasureError(f"no gate is on over the first or the last {STEADY_CYCLES} cycles")
+    steady_width[~known] = np.median(steady_width[known])
+    steady_peak[~known] = np.median(steady_peak[known])
+
+    result = []
+    for peak, width in zip(peaks, widths):
+        on = width > 0
+        if np.any(on & (peak < steady_peak - 0.1 * vdd)):
+            result.append(None)
+        else:
+            result.append(float(np.sum(np.array(CELL_WEIGHTS) * width / steady_width)))
     return result
 
 
-def count_runts(cycle_values, old, new):
-    """Cycles whose code is neither old nor new, or old again after new."""
+def count_runts(units, old, new, tolerance=RUNT_LSB):
+    """Cycles more than tolerance from both the old and the new code, or at the old code after the
+    new one; a cycle within tolerance of both counts as the nearer."""
     runts = 0
     seen_new = False
-    for value in cycle_values:
-        if value == new:
+    for value in units:
+        if value is None:
+            runts += 1
+            continue
+        from_old, from_new = abs(value - old), abs(value - new)
+        if from_new <= tolerance and from_new <= from_old:
             seen_new = True
-        elif value != old or seen_new:
+        elif from_old > tolerance or seen_new:
             runts += 1
     return runts
 

@@ -9,6 +9,7 @@ from gumra import measure as m
 
 WINDOW_CYCLES = 8
 RIPPLE_HZ = 50e6
+RIPPLE_VPP = 0.05
 RIPPLE_PERIODS = 2
 WORD_CYCLES = 8
 SETTLE_CYCLES = 4
@@ -16,6 +17,7 @@ PIN_SETTLE = 200e-12
 CENTRE_HZ = 2.0e9
 UNITS = sum(m.CELL_WEIGHTS)
 VSTEP_SMALLEST = 1e-3
+DRAIN_SWING_LEAST = 0.25
 
 CODE_PINS = [f"code{k}" for k in range(6)]
 GATES = [f"g{k}" for k in range(10)]
@@ -107,6 +109,7 @@ def tx(folder):
     # only the part in phase with the drain does work; the rest resonates the array's own capacitance
     i1_active = 2.0 * pdrain / abs(v1)
     emit("drain_v1_v", abs(v1))
+    emit("array_idc_ma", 1e3 * idc)
     emit("array_i1_ma", 1e3 * i1_active)
     emit("array_f0_ratio", i1_active / idc)
     emit("v1_over_vcasc", abs(v1) / vcasc)
@@ -118,6 +121,12 @@ def tx(folder):
         emit(f"phase_c{code}_deg", m.wrap_degrees(phase - phases[-1]))
     emit("rising_steps", m.rising_steps(m.STEPPED_CODES, amplitudes))
     emit("drain_peak_v", float(table["drain"][settled].max()))
+
+    # harmonics at code 63
+    for harmonic in (2, 3):
+        rf = m.phasor(t, table["rfout"], start, stop, cycles, harmonic)
+        emit(f"h{harmonic}_dbc", m.dbc(abs(rf), amplitudes[-1]))
+
     # no conduction window, no headroom figure: its row then fails as not measured
     if conducting.any():
         emit("drain_min_v", float(drain[conducting].min()))
@@ -126,7 +135,7 @@ def tx(folder):
 
 
 def ripple(folder):
-    names = ["time", "rfout", "clk_i"]
+    names = ["time", "rfout", "clk_i", "vcasc_chip"]
     table = m.load_table(folder / "ripple.dat", names)
     m.check_time(table["time"])
     edges = clock_edges(table)
@@ -135,10 +144,18 @@ def ripple(folder):
     start, stop = m.cycle_window(edges, edges[-1], cycles)
     t, rf = table["time"], table["rfout"]
     offset = RIPPLE_HZ / f0
+
+    # the ripple must reach the die, or the sideband sits at the numerical floor
+    vcasc_vpp = 2.0 * abs(m.phasor(t, table["vcasc_chip"], start, stop, cycles, offset))
+    if vcasc_vpp < 0.5 * RIPPLE_VPP:
+        raise m.MeasureError(f"{1e3 * vcasc_vpp:.3g} mV peak-to-peak of ripple on vcasc, "
+                             f"under half of the {1e3 * RIPPLE_VPP:.3g} mV applied")
+
     carrier_amplitude = abs(m.phasor(t, rf, start, stop, cycles))
     sidebands = [abs(m.phasor(t, rf, start, stop, cycles, 1.0 + side * offset)) for side in (-1, 1)]
     if carrier_amplitude <= 0:
         raise m.MeasureError("no carrier")
+    emit("vcasc_ripple_mvpp", 1e3 * vcasc_vpp)
     emit("carrier_dbm", m.power_dbm(carrier_amplitude))
     emit("sideband_dbc", 20.0 * math.log10(max(sidebands) / carrier_amplitude))
 
@@ -179,12 +196,22 @@ def dnl(folder):
 
 def pulse(folder):
     weights = (1, 2, 4, 8)
-    names = ["time", "clk_i", *[f"i{w}" for w in weights], "vpulse", "vchain", "ichain"]
+    names = ["time", "clk_i", *[f"i{w}" for w in weights], "vpulse", "vchain", "ichain", "vdrain"]
     table = m.load_table(folder / "pulse.dat", names)
     t = table["time"]
     m.check_time(t)
     edges = clock_edges(table)
     start, stop = m.cycle_window(edges, edges[-1], WINDOW_CYCLES)
+
+    # the cells are read at the reference drain, which must swing as in the match
+    drain_v1 = abs(m.phasor(t, table["vdrain"], start, stop, WINDOW_CYCLES))
+    if drain_v1 < DRAIN_SWING_LEAST:
+        raise m.MeasureError(f"reference drain swings {drain_v1:.3g} V at f0, "
+                             f"less than {DRAIN_SWING_LEAST:.3g} V")
+    _, drain = m.resample(t, table["vdrain"], start, stop, WINDOW_CYCLES)
+    emit("ref_drain_v1_v", drain_v1)
+    emit("ref_drain_min_v", float(drain.min()))
+
     half_vdd = 0.5 * m.window_mean(t, table["vchain"], start, stop, WINDOW_CYCLES)
     net = m.width_above(t, table["vpulse"], half_vdd, edges, WINDOW_CYCLES)
     shares, ratios, gaps = [], [], []
@@ -225,8 +252,8 @@ def word(folder):
         inside = edges[(edges >= first) & (edges <= last)]
         if len(inside) < 2 * WORD_CYCLES:
             raise m.MeasureError(f"too few cycles around the step {old} to {new}")
-        values = m.cycle_codes(t, gates, inside, vdd)
-        if new not in values:
+        values = m.cycle_units(t, gates, inside, vdd)
+        if not any(value is not None and abs(value - new) <= m.RUNT_LSB for value in values):
             raise m.MeasureError(f"code {new} never reached the gates after the step from {old}")
         count = m.count_runts(values, old, new)
         emit(f"runts_{old}_{new}", count)

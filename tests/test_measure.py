@@ -56,6 +56,15 @@ def test_power_dbm():
         m.power_dbm(0.0)
 
 
+def test_dbc():
+    assert m.dbc(0.1, 1.0) == pytest.approx(-20.0)
+    assert m.dbc(2.0, 1.0) == pytest.approx(6.0206, abs=1e-4)
+    with pytest.raises(m.MeasureError):
+        m.dbc(0.0, 1.0)
+    with pytest.raises(m.MeasureError):
+        m.dbc(0.1, 0.0)
+
+
 def test_rising_edges_interpolate():
     t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     v = np.array([0.0, 1.0, 0.0, 0.0, 2.0])
@@ -305,37 +314,159 @@ def test_one_db_bandwidth_needs_the_centre():
 
 # word changes
 
-def gates_for(codes, t, width=0.25, vdd=1.2, cut=None, start=0.3):
+def gates_for(codes, t, width=0.25, vdd=1.2, cut=None, start=0.3, share=0.4, widths=None, cut_peak=None):
+    """Gate pulses for a code a cycle, with edges of 2% of a period centred on half height, so that
+    their width at half height is exact on any grid. The pulse of cell k in cycle n is cut to share
+    of its width, and to cut_peak if given, where cut == (n, k)."""
+    edge = 0.02 * PERIOD
+    widths = widths or [width] * len(m.CELL_WEIGHTS)
     gates = [np.zeros_like(t) for _ in m.CELL_WEIGHTS]
     for cycle, code in enumerate(codes):
-        remaining = code
-        for k in reversed(range(10)):
-            weight = m.CELL_WEIGHTS[k]
-            if k >= 3:
-                on = remaining >= 8 * (k - 2)
-            else:
-                on = (code >> k) & 1
-            if on:
-                pulse_width = width * (0.4 if (cut == (cycle, k)) else 1.0)
-                begin = (cycle + start) * PERIOD
-                inside = (t >= begin) & (t < begin + pulse_width * PERIOD)
-                gates[k][inside] = vdd
-        _ = weight
+        for k in range(10):
+            on = code >= 8 * (k - 2) if k >= 3 else (code >> k) & 1
+            if not on:
+                continue
+            pulse_width = widths[k] * (share if cut == (cycle, k) else 1.0)
+            level = cut_peak if (cut == (cycle, k) and cut_peak is not None) else vdd
+            begin = (cycle + start) * PERIOD
+            end = begin + pulse_width * PERIOD
+            shape = np.clip(np.minimum(t - begin, end - t) / edge + 0.5, 0.0, 1.0)
+            gates[k] = np.maximum(gates[k], level * shape)
     return gates
 
 
-def test_cycle_codes_read_whole_pulses():
+def test_time_above_interpolates():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    assert m.time_above(t, v, 0.5, 0.0, 4.0) == pytest.approx(2.0)
+    assert m.time_above(t, v, 0.75, 0.0, 4.0) == pytest.approx(1.5)
+    # a window that opens inside the pulse
+    assert m.time_above(t, v, 0.5, 1.5, 4.0) == pytest.approx(1.0)
+    with pytest.raises(m.MeasureError):
+        m.time_above(t, v, 0.5, -1.0, 2.0)
+
+
+def test_cycle_units_read_whole_pulses():
+    t = np.linspace(0, 9 * PERIOD, 90001)
+    codes = [7, 7, 7, 8, 63, 0, 8, 8, 8]
+    edges = np.arange(10) * PERIOD
+    assert m.cycle_units(t, gates_for(codes, t), edges, 1.2) == pytest.approx(codes, abs=0.02)
+
+
+def test_cell_on_at_both_ends_takes_its_new_width():
+    # every pulse is 3.5% narrower at code 8 than at code 55, as at ss_hot
+    t = np.linspace(0, 8 * PERIOD, 80001)
+    edges = np.arange(9) * PERIOD
+    before = gates_for([8] * 4 + [0] * 4, t, width=0.25 * 0.965)
+    after = gates_for([0] * 4 + [55] * 4, t)
+    gates = [a + b for a, b in zip(before, after)]
+    values = m.cycle_units(t, gates, edges, 1.2)
+    assert values == pytest.approx([8 * 0.965] * 4 + [55] * 4, abs=0.02)
+    assert m.count_runts(values, 8, 55) == 0
+
+
+def test_narrow_cycles_after_a_step_count():
+    # every cell 5% narrow in the first cycle of code 55 carries 52.25 units
+    t = np.linspace(0, 8 * PERIOD, 80001)
+    edges = np.arange(9) * PERIOD
+    before = gates_for([8] * 4 + [0] * 4, t)
+    first = gates_for([0] * 4 + [55] + [0] * 3, t, width=0.25 * 0.95)
+    after = gates_for([0] * 5 + [55] * 3, t)
+    gates = [a + b + c for a, b, c in zip(before, first, after)]
+    values = m.cycle_units(t, gates, edges, 1.2)
+    assert values[4] == pytest.approx(52.25, abs=0.02)
+    assert m.count_runts(values, 8, 55) == 1
+
+
+def test_cycle_units_weigh_a_cut_pulse_by_its_width():
     t = np.linspace(0, 6 * PERIOD, 60001)
-    codes = [7, 7, 8, 8, 63, 0]
     edges = np.arange(7) * PERIOD
-    assert m.cycle_codes(t, gates_for(codes, t), edges, 1.2) == codes
+    values = m.cycle_units(t, gates_for([7, 7, 7, 8, 8, 8], t, cut=(3, 3)), edges, 1.2)
+    assert values == pytest.approx([7, 7, 7, 3.2, 8, 8], abs=0.02)
 
 
-def test_cycle_codes_flag_a_cut_pulse():
-    t = np.linspace(0, 4 * PERIOD, 40001)
-    edges = np.arange(5) * PERIOD
-    values = m.cycle_codes(t, gates_for([7, 7, 8, 8], t, cut=(2, 3)), edges, 1.2)
-    assert values == [7, 7, None, 8]
+def test_cut_pulse_of_an_eight_unit_cell_is_a_runt():
+    # 85% of a weight-8 pulse is 1.2 LSB short, which a rule of 80% of the usual width let through
+    t = np.linspace(0, 8 * PERIOD, 80001)
+    edges = np.arange(9) * PERIOD
+    codes = [56, 56, 56, 56, 63, 63, 63, 63]
+    values = m.cycle_units(t, gates_for(codes, t, cut=(5, 9), share=0.85), edges, 1.2)
+    assert values[5] == pytest.approx(61.8, abs=0.02)
+    assert m.count_runts(values, 56, 63) == 1
+    # 95% is 0.4 LSB short, within half an LSB of the new code
+    values = m.cycle_units(t, gates_for(codes, t, cut=(5, 9), share=0.95), edges, 1.2)
+    assert values[5] == pytest.approx(62.6, abs=0.02)
+    assert m.count_runts(values, 56, 63) == 0
+
+
+def test_whole_step_has_no_runt():
+    t = np.linspace(0, 8 * PERIOD, 80001)
+    edges = np.arange(9) * PERIOD
+    for old, new in ((7, 8), (55, 56), (63, 0), (8, 55)):
+        codes = [old] * 4 + [new] * 4
+        assert m.count_runts(m.cycle_units(t, gates_for(codes, t), edges, 1.2), old, new) == 0
+
+
+def test_cut_pulse_worth_the_old_code_is_no_runt():
+    # on the step 7 to 8, cell 3 alone at 85% carries 6.8 units, 0.2 LSB from the old code
+    t = np.linspace(0, 8 * PERIOD, 80001)
+    edges = np.arange(9) * PERIOD
+    values = m.cycle_units(t, gates_for([7] * 4 + [8] * 4, t, cut=(4, 3), share=0.85), edges, 1.2)
+    assert values[4] == pytest.approx(6.8, abs=0.02)
+    assert m.count_runts(values, 7, 8) == 0
+
+
+def test_each_cell_against_its_own_steady_width():
+    t = np.linspace(0, 8 * PERIOD, 80001)
+    edges = np.arange(9) * PERIOD
+    codes = [63] * 8
+    # the weight-1 cell wider than the rest, then narrower; an 85% weight-8 pulse is a runt either way
+    for wide in (0.3, 0.2):
+        widths = [wide] + [0.25] * 9
+        values = m.cycle_units(t, gates_for(codes, t, widths=widths), edges, 1.2)
+        assert values == pytest.approx(codes, abs=0.02)
+        values = m.cycle_units(t, gates_for(codes, t, widths=widths, cut=(3, 5), share=0.85), edges, 1.2)
+        assert values[3] == pytest.approx(61.8, abs=0.02)
+        assert m.count_runts(values, 63, 63) == 1
+    # an 85% weight-1 pulse is 0.15 LSB short
+    values = m.cycle_units(t, gates_for(codes, t, widths=[0.3] + [0.25] * 9, cut=(3, 0), share=0.85),
+                           edges, 1.2)
+    assert values[3] == pytest.approx(62.85, abs=0.02)
+
+
+def test_low_pulse_is_a_runt():
+    t = np.linspace(0, 8 * PERIOD, 80001)
+    edges = np.arange(9) * PERIOD
+    codes = [7] * 4 + [8] * 4
+    # whole width at half vdd, but 0.2 V short of the cell's steady peak
+    values = m.cycle_units(t, gates_for(codes, t, cut=(4, 3), share=1.0, cut_peak=1.0), edges, 1.2)
+    assert values[4] is None
+    assert m.count_runts(values, 7, 8) == 1
+    # a pulse that stays under half vdd carries nothing
+    values = m.cycle_units(t, gates_for(codes, t, cut=(4, 3), share=1.0, cut_peak=0.5), edges, 1.2)
+    assert values[4] == pytest.approx(0.0)
+    assert m.count_runts(values, 7, 8) == 1
+
+
+def test_cycle_units_reject_garbled_gates():
+    t = np.linspace(0, 8 * PERIOD, 80001)
+    edges = np.arange(9) * PERIOD
+    gates = gates_for([7] * 4 + [8] * 4, t)
+    with pytest.raises(m.MeasureError):
+        m.cycle_units(t, gates[:9], edges, 1.2)
+    with pytest.raises(m.MeasureError):
+        m.cycle_units(t, gates, edges[::-1], 1.2)
+    with pytest.raises(m.MeasureError):
+        m.cycle_units(t, gates, edges[:1], 1.2)
+    with pytest.raises(m.MeasureError):
+        m.cycle_units(t, [np.zeros_like(t)] * 10, edges, 1.2)
+    broken = [gate.copy() for gate in gates]
+    broken[2][4000] = np.nan
+    with pytest.raises(m.MeasureError):
+        m.cycle_units(t, broken, edges, 1.2)
+    # cycle edges past the end of the record
+    with pytest.raises(m.MeasureError):
+        m.cycle_units(t, gates, np.arange(10) * PERIOD, 1.2)
 
 
 def test_runt_count():
@@ -344,6 +475,13 @@ def test_runt_count():
     assert m.count_runts([7, None, 8, 8], 7, 8) == 1
     assert m.count_runts([7, 8, 7, 8], 7, 8) == 1
     assert m.count_runts([63, 0, 0], 63, 0) == 0
+    # half an LSB either side of a code
+    assert m.count_runts([7.4, 7.6, 8.4], 7, 8) == 0
+    assert m.count_runts([62.6, 0.45, 0.0], 63, 0) == 0
+    assert m.count_runts([63, 62.4, 0.0], 63, 0) == 1
+    assert m.count_runts([63, 0.6, 0.0], 63, 0) == 1
+    # the old code again, within half an LSB, after the new one
+    assert m.count_runts([7, 8, 7.3, 8], 7, 8) == 1
 
 
 # files

@@ -1,4 +1,6 @@
+import gzip
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,6 +12,7 @@ F0 = 2.0e9
 PERIOD = 1.0 / F0
 HOLD = 16
 LATENCY = 8
+CASES = Path(__file__).parent / "cases"
 
 
 def write(path, columns):
@@ -125,6 +128,38 @@ def test_tx_budget_factors(tmp_path, capsys):
     assert values["vdd_share_pct"] == pytest.approx(100 * 12 / 84, rel=1e-3)
 
 
+def test_tx_array_dc_current(tmp_path, capsys):
+    write(tmp_path / "tx.dat", stepped_record(lambda c: 0.025 * c, lambda c: 0.0))
+    assert post.main(["post", "tx", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["array_idc_ma"] == pytest.approx(40.0, rel=1e-3)
+
+
+def harmonic_record(h2_dbc, h3_dbc):
+    """The stepped record with harmonics at the given levels while code 63 is on the gates, and
+    at -6 dBc for every other code."""
+    columns = stepped_record(lambda c: 0.025 * c, lambda c: 0.0)
+    code = sum(((columns[f"code{k}"] > 0.6).astype(int) << k) for k in range(6))
+    t = columns["time"]
+    lagged = code[np.searchsorted(t, np.maximum(t - LATENCY * PERIOD, 0.0))]
+    amplitude = 0.025 * lagged
+    full = lagged == 63
+    for harmonic, level in ((2, h2_dbc), (3, h3_dbc)):
+        ratio = np.where(full, 10 ** (level / 20), 0.5)
+        columns["rfout"] = columns["rfout"] + ratio * amplitude * np.cos(2 * math.pi * harmonic * F0 * t + 0.7)
+    return columns
+
+
+def test_tx_harmonics_at_code_63(tmp_path, capsys):
+    # both orders, so that swapped harmonics show
+    for h2, h3 in ((-20.0, -30.0), (-35.0, -25.0)):
+        write(tmp_path / "tx.dat", harmonic_record(h2, h3))
+        assert post.main(["post", "tx", str(tmp_path)]) == 0
+        values = figures(capsys.readouterr().out)
+        assert values["h2_dbc"] == pytest.approx(h2, abs=0.05)
+        assert values["h3_dbc"] == pytest.approx(h3, abs=0.05)
+        assert values["pout_dbm"] == pytest.approx(m.power_dbm(0.025 * 63), abs=0.02)
+
+
 def test_tx_drain_current_reversed_fails(tmp_path, capsys):
     columns = stepped_record(lambda c: 0.025 * c, lambda c: 0.0)
     columns["idrain"] = -0.04 - (columns["idrain"] + 0.04)
@@ -159,15 +194,46 @@ def test_missing_folder_or_bench(tmp_path, monkeypatch):
     assert post.main(["post", "tx", str(tmp_path)]) == 1
 
 
-def test_ripple_sideband(tmp_path, capsys):
+def ripple_record(sideband, vcasc_vpp):
+    """100 cycles of a 1 V carrier with both 50 MHz sidebands at the given level against it, and
+    vcasc on the die at 1.8 V with vcasc_vpp of 50 MHz ripple and some of the carrier on it."""
     t = np.arange(100 * 100 + 1) * PERIOD / 100
     fm = 50e6
-    envelope = 1.0 + 2 * 0.01 * np.cos(2 * math.pi * fm * t)
-    columns = {"time": t, "rfout": envelope * np.cos(2 * math.pi * F0 * t),
-               "clk_i": np.where((t / PERIOD) % 1.0 < 0.5, 1.2, 0.0)}
-    write(tmp_path / "ripple.dat", columns)
+    envelope = 1.0 + 2 * sideband * np.cos(2 * math.pi * fm * t)
+    vcasc = 1.8 + 0.5 * vcasc_vpp * np.sin(2 * math.pi * fm * t + 0.3) + 0.02 * np.cos(2 * math.pi * F0 * t)
+    return {"time": t, "rfout": envelope * np.cos(2 * math.pi * F0 * t),
+            "clk_i": np.where((t / PERIOD) % 1.0 < 0.5, 1.2, 0.0), "vcasc_chip": vcasc}
+
+
+def test_ripple_sideband(tmp_path, capsys):
+    write(tmp_path / "ripple.dat", ripple_record(0.01, 0.05))
     assert post.main(["post", "ripple", str(tmp_path)]) == 0
-    assert figures(capsys.readouterr().out)["sideband_dbc"] == pytest.approx(-40.0, abs=0.05)
+    values = figures(capsys.readouterr().out)
+    assert values["sideband_dbc"] == pytest.approx(-40.0, abs=0.05)
+    assert values["vcasc_ripple_mvpp"] == pytest.approx(50.0, rel=2e-3)
+    assert values["carrier_dbm"] == pytest.approx(m.power_dbm(1.0), abs=0.01)
+
+
+def test_ripple_on_vcasc_is_measured(tmp_path, capsys):
+    write(tmp_path / "ripple.dat", ripple_record(0.003, 0.03))
+    assert post.main(["post", "ripple", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["vcasc_ripple_mvpp"] == pytest.approx(30.0, rel=2e-3)
+    assert values["sideband_dbc"] == pytest.approx(20 * math.log10(0.003), abs=0.05)
+
+
+def test_ripple_needs_ripple_on_vcasc(tmp_path, capsys):
+    # a flat vcasc leaves the sideband at the numerical floor, which must not pass the row
+    write(tmp_path / "ripple.dat", ripple_record(0.0, 0.0))
+    assert post.main(["post", "ripple", str(tmp_path)]) == 1
+    assert "sideband_dbc" not in capsys.readouterr().out
+    # under half of the 50 mV applied
+    write(tmp_path / "ripple.dat", ripple_record(0.01, 0.02))
+    assert post.main(["post", "ripple", str(tmp_path)]) == 1
+    columns = ripple_record(0.01, 0.05)
+    del columns["vcasc_chip"]
+    write(tmp_path / "ripple.dat", columns)
+    assert post.main(["post", "ripple", str(tmp_path)]) == 1
 
 
 def test_dnl_from_file(tmp_path, capsys):
@@ -198,10 +264,11 @@ def test_word_counts_a_mixed_cycle(tmp_path, capsys):
     assert figures(capsys.readouterr().out)["runts"] == 1
 
 
-def pulse_record(duties, net_flat, net_peak=1.2):
+def pulse_record(duties, net_flat, net_peak=1.2, drain_v1=1.0):
     """Twelve cycles; the cell currents have the given duties, and the pulse net rises and falls
     over a tenth of a cycle each, with net_flat of a cycle at net_peak between, from 0.3 of a cycle
-    after clk_i. The chain sits at 1.2 V and draws 25.2 mA over the last eight cycles."""
+    after clk_i. The chain sits at 1.2 V and draws 25.2 mA over the last eight cycles, and the
+    reference drain swings by drain_v1 about 1.8 V."""
     t = np.linspace(0, 12 * PERIOD, 12 * 1000 + 1)
     phase = ((t / PERIOD) - 0.3) % 1.0
     columns = {"time": t, "clk_i": np.where((t / PERIOD) % 1.0 < 0.5, 1.2, 0.0)}
@@ -210,6 +277,7 @@ def pulse_record(duties, net_flat, net_peak=1.2):
     columns["vpulse"] = net_peak * np.clip(np.minimum(phase, net_flat + 0.2 - phase) / 0.1, 0.0, 1.0)
     columns["vchain"] = np.full_like(t, 1.2)
     columns["ichain"] = np.where(t < 3 * PERIOD, 0.05, 0.0252)
+    columns["vdrain"] = 1.8 - drain_v1 * np.cos(2 * math.pi * (t / PERIOD - 0.425))
     return columns
 
 
@@ -234,6 +302,20 @@ def test_pulse_conduction_per_weight(tmp_path, capsys):
     assert values["conduction_gap_max_pct"] == pytest.approx(3.0, abs=0.15)
     # 1.2 V at 25.2 mA over the last eight cycles, over 63 units
     assert values["pvdd_unit_uw"] == pytest.approx(1e6 * 1.2 * 0.0252 / 63, rel=1e-3)
+    assert values["ref_drain_v1_v"] == pytest.approx(1.0, rel=2e-3)
+    assert values["ref_drain_min_v"] == pytest.approx(0.8, abs=2e-3)
+
+
+def test_pulse_needs_a_swinging_reference_drain(tmp_path, capsys):
+    write(tmp_path / "pulse.dat", pulse_record((0.25, 0.25, 0.25, 0.25), 0.15, drain_v1=0.3))
+    assert post.main(["post", "pulse", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["ref_drain_v1_v"] == pytest.approx(0.3, rel=2e-3)
+    assert values["ref_drain_min_v"] == pytest.approx(1.5, abs=2e-3)
+    # a drain held at vcasc, as in a bench without the match, and one that barely moves
+    for swing in (0.0, 0.2):
+        write(tmp_path / "pulse.dat", pulse_record((0.25, 0.25, 0.25, 0.25), 0.15, drain_v1=swing))
+        assert post.main(["post", "pulse", str(tmp_path)]) == 1
 
 
 def test_pulse_gap_largest_either_way(tmp_path, capsys):
@@ -276,7 +358,7 @@ def test_pulse_power_is_drawn_by_the_chain(tmp_path, capsys):
 
 def test_pulse_net_faults_fail(tmp_path):
     assert post.main(["post", "pulse", str(tmp_path)]) == 1
-    for name in ("vpulse", "vchain", "ichain"):
+    for name in ("vpulse", "vchain", "ichain", "vdrain"):
         columns = pulse_record((0.25, 0.25, 0.25, 0.25), 0.15)
         del columns[name]
         write(tmp_path / "pulse.dat", columns)
@@ -379,6 +461,112 @@ def test_word_cut_pulse_across_the_clock_edge_counts(tmp_path, capsys):
     write(tmp_path / "word.dat", columns)
     assert post.main(["post", "word", str(tmp_path)]) == 0
     assert figures(capsys.readouterr().out)["runts"] == 1
+
+
+def test_word_cut_pulse_of_an_eight_unit_cell_counts(tmp_path, capsys):
+    # cell 9 at 85% of its width in the first cycle of code 63, 1.2 LSB short
+    sequence = [56] * 20 + [63] * 28
+    pins = lambda t: np.where(t < 16 * PERIOD, 56, 63)
+    write(tmp_path / "word.dat", word_record(sequence, pins, 0.3))
+    assert post.main(["post", "word", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["runts_56_63"] == 0
+    columns = word_record(sequence, pins, 0.3)
+    columns["g9"] = __import__("test_measure").gates_for(sequence, columns["time"], cut=(20, 9), share=0.85)[9]
+    write(tmp_path / "word.dat", columns)
+    assert post.main(["post", "word", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["runts_56_63"] == 1
+    assert values["runts"] == 1
+
+
+def test_word_garbled_record_fails(tmp_path):
+    sequence = [7] * 20 + [8] * 28
+    pins = lambda t: np.where(t < 16 * PERIOD, 7, 8)
+    write(tmp_path / "word.dat", word_record(sequence, pins, 0.3))
+    assert post.main(["post", "word", str(tmp_path)]) == 0
+    good = (tmp_path / "word.dat").read_text().splitlines()
+    # a row cut short, a number with a letter in it, a gate left out, and a gate that is not finite
+    cut = good[:]
+    cut[500] = cut[500][: len(cut[500]) // 2]
+    letter = good[:]
+    letter[600] = letter[600].replace("e", "x", 1)
+    for lines in (cut, letter):
+        (tmp_path / "word.dat").write_text("\n".join(lines) + "\n")
+        assert post.main(["post", "word", str(tmp_path)]) == 1
+    columns = word_record(sequence, pins, 0.3)
+    del columns["g7"]
+    write(tmp_path / "word.dat", columns)
+    assert post.main(["post", "word", str(tmp_path)]) == 1
+    columns = word_record(sequence, pins, 0.3)
+    columns["g3"][4000] = np.inf
+    write(tmp_path / "word.dat", columns)
+    assert post.main(["post", "word", str(tmp_path)]) == 1
+    # gates that never pulse
+    columns = word_record(sequence, pins, 0.3)
+    for k in range(10):
+        columns[f"g{k}"] = np.zeros_like(columns["time"])
+    write(tmp_path / "word.dat", columns)
+    assert post.main(["post", "word", str(tmp_path)]) == 1
+
+
+def ss_hot_word_record():
+    """The word bench at ss_hot with the decoder at 450 ps (extracted array, drivers of commit
+    ac4c136) from 57 ns, around the step 63 to 0. The last code-63 cycle is cut by the word change
+    itself, about 1 LSB short on every cell together."""
+    with gzip.open(CASES / "word_ss_hot_450p.dat.gz", "rt") as file:
+        lines = file.read().splitlines()
+    names = lines[0].split()
+    data = np.array([[float(x) for x in line.split()] for line in lines[1:]])
+    return {name: data[:, k].copy() for k, name in enumerate(names)}
+
+
+def cut_real_pulse(columns, name, after, share):
+    """The first pulse of a gate after a time, with its falling edge moved earlier so that its
+    width at half vdd is share of what it was."""
+    t, gate = columns["time"], columns[name]
+    rise = m.rising_edges(t, gate, 0.54)
+    rise = rise[rise > after][0]
+    fall = m.rising_edges(t, -gate, -0.54)
+    fall = fall[fall > rise][0]
+    shift = (1.0 - share) * (fall - rise)
+    inside = (t >= rise) & (t <= fall + 100e-12)
+    columns[name] = np.where(inside, np.minimum(gate, np.interp(t + shift, t, gate)), gate)
+    return columns
+
+
+def test_word_record_from_ss_hot(tmp_path, capsys):
+    write(tmp_path / "word.dat", ss_hot_word_record())
+    assert post.main(["post", "word", str(tmp_path)]) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["runts_63_0"] == 1
+    assert values["runts"] == 1
+
+
+def test_word_real_eight_unit_pulse_cut_to_85_percent(tmp_path, capsys):
+    # a code-63 cycle inside the window, before the word change reaches the gates
+    write(tmp_path / "word.dat", cut_real_pulse(ss_hot_word_record(), "g9", 61.5e-9, 0.85))
+    assert post.main(["post", "word", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["runts_63_0"] == 2
+    # 95% leaves it within half an LSB
+    write(tmp_path / "word.dat", cut_real_pulse(ss_hot_word_record(), "g9", 61.5e-9, 0.95))
+    assert post.main(["post", "word", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["runts_63_0"] == 1
+
+
+def test_word_real_record_garbled_fails(tmp_path):
+    with gzip.open(CASES / "word_ss_hot_450p.dat.gz", "rt") as file:
+        good = file.read().splitlines()
+    cut = good[:]
+    cut[2000] = cut[2000][: len(cut[2000]) // 2]
+    letter = good[:]
+    letter[3000] = letter[3000].replace("e-", "x-", 1)
+    for lines in (cut, letter, good[:1000]):
+        (tmp_path / "word.dat").write_text("\n".join(lines) + "\n")
+        assert post.main(["post", "word", str(tmp_path)]) == 1
+    columns = ss_hot_word_record()
+    del columns["g5"]
+    write(tmp_path / "word.dat", columns)
+    assert post.main(["post", "word", str(tmp_path)]) == 1
 
 
 def step_record(ring_up, ring_down, drain_dip=0.0):
