@@ -38,15 +38,18 @@ follows.
      - Fit
    * - :math:`i_c(t)`, each cell
      - pulse generator, ten drivers and the array at code 63, ideal supplies, drain held at vcasc
-       (``cells.sp``); each switch gate against its cell's dc gate sweep (``array_dc.sp``)
+       (first transient of ``cells.sp``); each switch gate against its cell's dc gate sweep
+       (``array_dc.sp``)
      - quasi-static current of each gate, carried to the measured drain current by one complex
        response per harmonic up to 12; a harmonic above the third whose quasi-static sum is under
        0.1% of its dc value sits at a null of the pulse spectrum and gets none
    * - :math:`o`, occupancy
-     - cell 3 alone (``cells.sp``, others=0)
-     - change of its harmonics per unit off, taken as linear in the units off
+     - cell 3 alone (second transient of ``cells.sp``)
+     - change of its harmonics per unit off, taken as linear in the units off; a harmonic that the
+       cells' response dropped gets none
    * - :math:`\Delta i_B`, rail bounce
-     - the cells with every rail moved by 50 mV at f0, at two phases (``cells.sp``)
+     - the cells with every rail moved by 50 mV at f0, at two phases a quarter period apart (third
+       and fourth transients of ``cells.sp``)
      - linear response to :math:`B` and its conjugate, shared by the cells' dc currents
    * - :math:`V_k, \lambda`
      - every cell on, drain swept 0.02 to 3.4 V (``array_dc.sp``)
@@ -55,12 +58,25 @@ follows.
      - switches off, drain capacitance at f0 from 0.1 to 3.4 V (``drain_c.sp``)
      - integral of the table
    * - :math:`Z_k, H, T, V_{open}, R_{dc}`
-     - AC of gumra_match with the bench supplies and load, and a dc sweep (``network.sp``)
+     - AC of the top level's own gumra_match instance with the bench supplies and load, and a dc
+       sweep (``network.sp``)
      - read directly
 
 The bounce term matters. The rails move by about 50 to 85 mV at f0 at code 63 against the board
 ground that the clocks are driven from, and that moves the pulse edges. Without it the model was
 0.64 dB and 7 degrees off at ss_cold (``doc/failures/model_rail_bounce.rst``).
+
+The four transients of ``cells.sp`` share one ngspice run and each starts from its own operating
+point. A mismatch sample keeps its draw across ``alterparam`` and ``reset``, so the occupancy and the
+bounce are differences between runs of exactly the same devices. A sample draws its mismatch once
+per ngspice run and in the order of the instances, so every deck of the fit places the bias and the
+array first, and the array's draw is the same in the dc sweeps as in the transients.
+
+``network.sp`` holds no element of the network. When it runs, its gumra_match line is replaced by
+the top level's own instance line from ``netlist/gumra.spice``, so a new topology, new element names
+or new ports need no change in the model. The fit stops if that instance does not connect drain,
+rfout and vss, the nets that the deck drives and reads. The network must still have a dc path from
+vcasc to the drain, because :math:`V_{open}` and :math:`R_{dc}` come from a dc sweep.
 
 Benches
 -------
@@ -72,22 +88,22 @@ Benches
      - What it runs
      - Figures
    * - model
-     - the fit (seven ngspice runs), the model at the eight stepped codes, and the stepped transient
+     - the fit (four ngspice runs), the model at the eight stepped codes, and the stepped transient
        of ``benches/tx.sp`` at the same corner
      - gain_err_db, phase_err_deg, the fit, dnl_full_lsb, dnl_reduced_lsb, model_ripple_dbc and
        the noise estimate
    * - model_dnl
-     - for each sample, the fit without occupancy and bounce (four runs), then all 64 codes
-     - dnl_lsb
+     - for each sample, the same fit on that sample's devices, then all 64 codes
+     - dnl_lsb, fullscale_dbm, and dnl_reduced_lsb without the occupancy and the bounce
    * - evm
      - the fit, all 64 codes, and a polar record
      - evm_db, quantization_evm_db
 
-The model_dnl bench leaves out the occupancy and the rail bounce, because both follow the carrier
-over many codes and would take three more runs in each of the 120 samples. The model bench prints
-the nominal carrier DNL with and without them. A sample draws its mismatch once per ngspice run and
-in the order of the instances, so every deck of the fit places the bias and the array first, and
-the array's draw is the same in all of them.
+Every mismatch sample of model_dnl fits the whole model, occupancy and bounce included, from its
+own block runs, because benches share no results. Fitting the two terms without mismatch inside each
+sample would take four transients of the cells instead of the sample's own three, and would leave
+out what mismatch does to them. ``dnl_reduced_lsb`` is the same sample's carrier DNL without the two
+terms, from the same fit.
 
 Supply ripple enters as a slow shift of :math:`V_{open}`. ``model_ripple_dbc`` is the sideband of
 50 mV peak-to-peak on vcasc from the slope of the carrier against that shift. It leaves out the
@@ -122,7 +138,7 @@ the eight stepped codes, the phase taken against code 63 in both.
      - 11.73 / 11.45
      - 11.20 / 10.94
      - 14.28 / 13.89
-   * - Worst carrier DNL over 30 samples (LSB)
+   * - Worst carrier DNL over 30 samples, without occupancy and bounce (LSB)
      - 0.420
      - 0.480
      - 0.487
@@ -144,9 +160,54 @@ the eight stepped codes, the phase taken against code 63 in both.
      - 0.90
 
 The model sits above the transistors at code 63 at every corner, by 0.26 to 0.42 dB, and follows
-their AM-PM of 2.3 to 7.3 degrees (``doc/datasheet_curves.png``). The carrier DNL under mismatch
-meets its row in all 120 samples, with sample 18 the worst at three corners
-(``doc/failures/model_dnl_slow_corners.rst``).
+their AM-PM of 2.3 to 7.3 degrees (``doc/datasheet_curves.png``). The bench of that run fitted the
+mismatch samples without the occupancy and the bounce.
+
+The carrier DNL of the whole model under mismatch comes from ``signoff sim signoff/gumra.toml
+model_dnl --corner CORNER -j 2``, one corner a run, 30 fixed-seed samples each, on the netlists of
+commit ac4c136 with the extracted array (model). The figures without the two terms are the same
+samples' dnl_reduced_lsb. At ss_hot they equal, in all 31 runs, the same command on commit ac4c136
+unchanged, and at every corner the worst equals the CI run of 4906dfd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Worst carrier DNL (LSB)
+     - 0.370
+     - 0.578
+     - 0.459
+     - 0.308
+   * - Sample of the worst
+     - 16
+     - 16
+     - 16
+     - 18
+   * - Worst without occupancy and bounce (LSB)
+     - 0.420
+     - 0.480
+     - 0.487
+     - 0.356
+   * - Samples above 0.5 LSB
+     - 0
+     - 1
+     - 0
+     - 0
+   * - CPU time of the run (min)
+     - 14.9
+     - 16.0
+     - 14.2
+     - 16.0
+
+The two terms lower the worst sample at three corners and raise it at ss_cold, where sample 16
+misses the row (``doc/failures/model_dnl_slow_corners.rst``). The same command at ss_hot on commit
+ac4c136 unchanged, whose bench left the two terms out, took 4.5 CPU-minutes, so the whole model
+costs about 3.2 times as much. Each run includes one extraction of the array and the nominal run,
+and shared the machine with other jobs.
 
 EVM record
 ----------

@@ -60,10 +60,45 @@ def ngspice(folder, name, body, params=None):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                               env={**os.environ, "ROOT": str(ROOT)})
     text = log.read_text(errors="replace")
-    failed = [line for line in text.splitlines() if line.lower().startswith("error") or "fatal" in line.lower()]
+    failed = failures(text)
     if done.returncode != 0 or failed:
         raise RunError(f"{name}: ngspice failed ({done.returncode}): {' | '.join(failed[:3])}")
     return text
+
+
+def failures(text):
+    """Lines of an ngspice log that void the run: errors, fatal messages and aborted analyses.
+
+    A transient that stops at "timestep too small" prints no error line, and the deck goes on to
+    write the cut record, so the abort itself must fail the run."""
+    failed = []
+    for line in text.splitlines():
+        lower = line.strip().lower()
+        if lower.startswith("error") or "fatal" in lower or "simulation aborted" in lower \
+                or "simulation(s) aborted" in lower:
+            failed.append(line.strip())
+    return failed
+
+
+def instance(text, subckt):
+    """The one instance of a subcircuit in a netlist, with its continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    found = []
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) >= 2 and words[0][0].lower() == "x" and words[-1].lower() == subckt.lower():
+            found.append(line)
+    if len(found) != 1:
+        raise RunError(f"{len(found)} instances of {subckt}, not one")
+    return found[0]
 
 
 def tagged(text, tag, count):

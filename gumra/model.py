@@ -133,15 +133,20 @@ def bounce_response(base, first, second, phasor):
 
 def occupancy_response(alone, shared, units, harmonics=DYNAMIC_HARMONICS):
     """Change of a cell's current per unit that is off, from the cell alone (units of the 63 on)
-    and the same cell with every unit on, as phasors; harmonics above the last are left alone."""
+    and the same cell with every unit on, as phasors; harmonics above the last, and those above
+    the third where the shared cell is under 0.1% of its dc value, are left alone."""
     alone = np.asarray(alone)
     shared = np.asarray(shared)
     if len(alone) != len(shared) or len(alone) <= harmonics or not 0 < units < 63:
         raise ModelError("occupancy needs spectra of one length and a cell of 1 to 62 units")
-    if np.any(np.abs(shared[:harmonics + 1]) < 1e-3 * abs(shared[0])) or abs(shared[0]) <= 0:
-        raise ModelError("a harmonic of the shared cell is too small to fit occupancy")
+    small = np.abs(shared[:harmonics + 1]) < 1e-3 * abs(shared[0])
+    if abs(shared[0]) <= 0 or small[:REQUIRED_HARMONICS + 1].any():
+        raise ModelError("a harmonic of the shared cell up to the third is too small to fit occupancy")
+
+    # the fitted cells carry nothing at a harmonic that the dynamic response dropped
     response = np.zeros(len(alone), dtype=complex)
-    response[:harmonics + 1] = (alone[:harmonics + 1] / shared[:harmonics + 1] - 1.0) / (63 - units)
+    fitted = np.flatnonzero(~small)
+    response[fitted] = (alone[fitted] / shared[fitted] - 1.0) / (63 - units)
     return response
 
 

@@ -39,15 +39,45 @@ def period_start(t, clock, f0=model.F0):
     return float(whole[-1])
 
 
-def cell_record(folder, name, params):
-    blocks.ngspice(folder, name, deck("cells").replace("cells.dat", f"{name}.dat"), params)
-    names = ["time", "clk_i", *[f"g{k}" for k in range(10)], "idrain"]
-    return m.load_table(folder / f"{name}.dat", names)
+CELL_RUNS = ("cells", "cells_alone", "cells_bounce", "cells_bounce_q")
+CELL_COLUMNS = ["time", "clk_i", *[f"g{k}" for k in range(10)], "idrain"]
+NETWORK_NETS = ("drain", "rfout", "vss")
 
 
-def fit(folder, full=True):
-    """The model's parameters at this corner and sample, from the block simulations; the rail
-    bounce and the occupancy take three more runs of the cells."""
+def cell_records(folder, params):
+    """The four transients of the cells deck: every cell on, cell 3 alone, and every rail moved by
+    BOUNCE_V at f0 at two phases."""
+    blocks.ngspice(folder, "cells", deck("cells"), {**params, "bounce_v": BOUNCE_V})
+    return {name: m.load_table(folder / f"{name}.dat", CELL_COLUMNS) for name in CELL_RUNS}
+
+
+def common_start(records):
+    """The window's clk_i edge, which must be the same in every transient, because the occupancy and
+    the bounce are differences against the first."""
+    starts = {name: period_start(record["time"], record["clk_i"]) for name, record in records.items()}
+    first = next(iter(starts.values()))
+    moved = [name for name, start in starts.items() if abs(start - first) > 1e-12]
+    if moved:
+        raise model.ModelError(f"{', '.join(moved)} cut the period at another clk_i edge")
+    return first
+
+
+def network_deck(top_level=blocks.ROOT / "netlist" / "gumra.spice"):
+    """The network deck with the top level's own gumra_match instance, so that a change of its ports
+    needs no change here."""
+    body = deck("network")
+    own = blocks.instance(body, "gumra_match")
+    top = blocks.instance(Path(top_level).read_text(), "gumra_match")
+    missing = [net for net in NETWORK_NETS if net not in top.split()[1:]]
+    if missing:
+        raise blocks.RunError(f"the top level's gumra_match instance does not reach {', '.join(missing)}")
+    if body.splitlines().count(own) != 1:
+        raise blocks.RunError("the network deck's gumra_match instance must be one line")
+    return body.replace(own, top)
+
+
+def fit(folder):
+    """The model's parameters at this corner and sample, from the block simulations."""
     params = corner_params()
     vcasc = float(os.environ["SIGNOFF_VCASC"])
 
@@ -63,7 +93,7 @@ def fit(folder, full=True):
     capacitance = blocks.tagged(text, "drain_c", 2)
     charges = model.charge_table(capacitance[:, 0], capacitance[:, 1])
 
-    text = blocks.ngspice(folder, "network", deck("network"), params)
+    text = blocks.ngspice(folder, "network", network_deck(), params)
     rows = blocks.tagged(text, "network", 7)
     if len(rows) != model.HARMONICS:
         raise model.ModelError("network deck gave the wrong number of harmonics")
@@ -73,9 +103,11 @@ def fit(folder, full=True):
     network = model.Network(impedance=impedance, transfer=transfer, v_open=dc[0], r_dc=(dc[0] - dc[1]) / 0.04,
                             rail=complex(rows[0, 5], rows[0, 6]))
 
-    record = cell_record(folder, "cells", params)
+    # cells from their own gates
+    records = cell_records(folder, params)
+    start = common_start(records)
+    record = records["cells"]
     t = record["time"]
-    start = period_start(t, record["clk_i"])
     quasi_static = []
     for cell, (volts, amps) in enumerate(gates):
         gate = model.periodic_samples(t, record[f"g{cell}"], start)
@@ -86,22 +118,17 @@ def fit(folder, full=True):
     currents = np.array([model.waveform(model.phasors(row) * response) for row in quasi_static])
     cells = model.Cells(currents=currents, v_fit=vcasc, vk=vk, lam=lam)
 
-    if full:
-        alone = cell_record(folder, "cells_alone", {**params, "others": 0})
-        if abs(period_start(alone["time"], alone["clk_i"]) - start) > 1e-12:
-            raise model.ModelError("the run of cell 3 alone cut its period at another clk_i edge")
-        measured_alone = model.phasors(model.periodic_samples(alone["time"], alone["idrain"], start))
-        cells.occupancy = model.occupancy_response(measured_alone, model.phasors(currents[3]), model.CELL_WEIGHTS[3])
+    def drain_phasors(name):
+        return model.phasors(model.periodic_samples(records[name]["time"], records[name]["idrain"], start))
 
-        # sin(w t + 90 degrees) is cos(w t), whose phasor counts from the window's clk_i edge
-        phasor = BOUNCE_V * np.exp(2j * math.pi * model.F0 * start)
-        shifted = []
-        for name, phase in (("cells_bounce", 90.0), ("cells_bounce_q", 180.0)):
-            other = cell_record(folder, name, {**params, "bounce": BOUNCE_V, "bounce_phase": phase})
-            if abs(period_start(other["time"], other["clk_i"]) - start) > 1e-12:
-                raise model.ModelError("the bounce runs cut their period at another clk_i edge")
-            shifted.append(model.phasors(model.periodic_samples(other["time"], other["idrain"], start)))
-        cells.bounce = model.bounce_response(model.phasors(measured), *shifted, phasor)
+    # occupancy
+    cells.occupancy = model.occupancy_response(drain_phasors("cells_alone"), model.phasors(currents[3]),
+                                               model.CELL_WEIGHTS[3])
+
+    # rail bounce; sin(w t + 90 degrees) is cos(w t), whose phasor counts from the window's clk_i edge
+    phasor = BOUNCE_V * np.exp(2j * math.pi * model.F0 * start)
+    cells.bounce = model.bounce_response(model.phasors(measured), drain_phasors("cells_bounce"),
+                                         drain_phasors("cells_bounce_q"), phasor)
 
     fitted = {
         "fit_vk_v": vk, "fit_lambda_per_v": lam, "fit_response_dc": abs(response[0]),
@@ -111,6 +138,11 @@ def fit(folder, full=True):
         "fit_rail_ohm": abs(network.rail),
     }
     return cells, network, charges, fitted
+
+
+def reduced(cells):
+    """The same cells without the occupancy and the rail bounce."""
+    return model.Cells(currents=cells.currents, v_fit=cells.v_fit, vk=cells.vk, lam=cells.lam)
 
 
 def stepped_transient(folder):
@@ -190,10 +222,10 @@ def bench_model(folder):
     for code, (power, phase) in predicted.items():
         post.emit(f"model_c{code}_dbm", power)
 
-    # carrier DNL with and without the terms that the model_dnl bench leaves out
+    # carrier DNL with and without the occupancy and the rail bounce
     post.emit("dnl_full_lsb", model.carrier_dnl([abs(s.carrier) for s in model.sweep(cells, network, charges, range(64))]))
-    reduced = model.Cells(currents=cells.currents, v_fit=cells.v_fit, vk=cells.vk, lam=cells.lam)
-    post.emit("dnl_reduced_lsb", model.carrier_dnl([abs(s.carrier) for s in model.sweep(reduced, network, charges, range(64))]))
+    post.emit("dnl_reduced_lsb", model.carrier_dnl(
+        [abs(s.carrier) for s in model.sweep(reduced(cells), network, charges, range(64))]))
 
     shifted = model.harmonic_balance(cells, network, charges, 63, bias_shift=RIPPLE_VPP / 2)
     slope = (shifted.carrier - solutions[63].carrier) / (RIPPLE_VPP / 2)
@@ -211,12 +243,14 @@ def bench_model(folder):
 
 
 def bench_model_dnl(folder):
-    # the rail bounce and the occupancy follow the carrier, so they bend the curve over many
-    # codes and not one step; left out here, they keep a sample to one run of the cells
-    cells, network, charges, _ = fit(folder, full=False)
+    cells, network, charges, _ = fit(folder)
     amplitudes = [abs(s.carrier) for s in model.sweep(cells, network, charges, range(64))]
     post.emit("fullscale_dbm", m.power_dbm(amplitudes[63]))
     post.emit("dnl_lsb", model.carrier_dnl(amplitudes))
+
+    # the same sample without the two terms, to show what they move
+    plain = [abs(s.carrier) for s in model.sweep(reduced(cells), network, charges, range(64))]
+    post.emit("dnl_reduced_lsb", model.carrier_dnl(plain))
 
 
 def bench_evm(folder):

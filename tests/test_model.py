@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,6 +7,9 @@ import pytest
 from gumra import blocks
 from gumra import measure
 from gumra import model
+from gumra import modelbench
+
+CASES = Path(__file__).parent / "cases"
 
 
 def rectangle(duty, amplitude=1.0, points=model.POINTS):
@@ -286,6 +290,23 @@ def test_occupancy_response_and_its_use():
         model.occupancy_response(alone, shared, 63)
 
 
+def test_occupancy_skips_a_harmonic_that_the_response_dropped():
+    shared = model.phasors(rectangle(0.27, 0.008))
+    alone = shared * 0.95
+    alone[5] = shared[5] * 0.9
+    nulled = shared.copy()
+    nulled[11] = 0.0
+    occupancy = model.occupancy_response(alone, nulled, 8)
+    assert occupancy[11] == 0
+    assert occupancy[5] == pytest.approx(-0.1 / 55)
+    assert occupancy[4] == pytest.approx(-0.05 / 55)
+    # up to the third a null is an error, not a dropped term
+    nulled = shared.copy()
+    nulled[2] = 1e-6 * shared[0]
+    with pytest.raises(model.ModelError):
+        model.occupancy_response(alone, nulled, 8)
+
+
 def test_rail_bounce_closes_its_loop():
     currents = np.tile(rectangle(0.27, 0.001), (10, 1)) * np.array(model.CELL_WEIGHTS)[:, None]
     cells = flat_cells(currents)
@@ -300,3 +321,88 @@ def test_rail_bounce_closes_its_loop():
     plain = model.harmonic_balance(flat_cells(currents), network, tiny_charges(), 63)
     # the dc current moves by 2 Re(0.2 B) and nothing else does at dc
     assert solution.current[0].real - plain.current[0].real == pytest.approx(0.4 * solution.rail.real, rel=1e-3)
+
+
+def test_instance_joins_its_continuation_lines():
+    text = (CASES / "top_match_continued.spice").read_text()
+    assert blocks.instance(text, "gumra_match") == "xmatch drain rfout vcasc vdd vss gumra_match lchoke=1.2n"
+    assert blocks.instance(text, "GUMRA_ARRAY").split()[1] == "drain"
+    with pytest.raises(blocks.RunError):
+        blocks.instance((CASES / "top_match_twice.spice").read_text(), "gumra_match")
+    with pytest.raises(blocks.RunError):
+        blocks.instance(text, "gumra_bias")
+
+
+def test_network_deck_takes_the_top_levels_instance():
+    own = modelbench.deck("network")
+    top = blocks.instance((blocks.ROOT / "netlist" / "gumra.spice").read_text(), "gumra_match")
+    assert modelbench.network_deck() == own.replace(blocks.instance(own, "gumra_match"), top)
+
+    moved = modelbench.network_deck(CASES / "top_match_continued.spice")
+    assert "xmatch drain rfout vcasc vdd vss gumra_match lchoke=1.2n" in moved.splitlines()
+    assert blocks.instance(moved, "gumra_match").split()[4] == "vdd"
+    with pytest.raises(blocks.RunError):
+        modelbench.network_deck(CASES / "top_match_off_drain.spice")
+    with pytest.raises(blocks.RunError):
+        modelbench.network_deck(CASES / "top_match_twice.spice")
+
+
+def test_ngspice_failures():
+    aborted = blocks.failures((CASES / "ngspice_aborted.log").read_text())
+    assert aborted == ["tran simulation(s) aborted"]
+    assert blocks.failures((CASES / "ngspice_clean.log").read_text()) == []
+    assert blocks.failures("Error: incomplete or empty netlist\nvdd 1.2\n") == ["Error: incomplete or empty netlist"]
+
+
+def clock_record(stop, step=2e-12, start=0.9e-9):
+    t = np.arange(start, stop + step / 2, step)
+    phase = (t * model.F0) % 1.0
+    return {"time": t, "clk_i": np.where(phase < 0.5, 1.2, 0.0), "idrain": np.zeros(len(t))}
+
+
+def test_common_start_of_the_cell_runs():
+    records = {name: clock_record(1.6e-9) for name in modelbench.CELL_RUNS}
+    start = modelbench.common_start(records)
+    # the edges at 1.0 and 1.5 ns; only the first has a whole period in the record
+    assert start == pytest.approx(1.0e-9, abs=3e-12)
+
+    # a run that went one period further cuts its window at 1.5 ns, whichever run it is
+    for longer in ("cells_bounce_q", "cells"):
+        uneven = {**records, longer: clock_record(2.1e-9)}
+        with pytest.raises(model.ModelError, match="another clk_i edge"):
+            modelbench.common_start(uneven)
+    with pytest.raises(model.ModelError):
+        modelbench.common_start({**records, "cells_alone": clock_record(1.3e-9)})
+
+
+def test_cells_deck_runs_the_four_transients_in_order():
+    lines = modelbench.deck("cells").splitlines()
+    state = {}
+    written = []
+    for line in lines[lines.index(".control"):]:
+        words = line.split()
+        if words[:1] == ["alterparam"]:
+            name, value = words[1].split("=")
+            state[name] = float(value)
+        elif words[:1] == ["wrdata"]:
+            written.append((words[1], dict(state)))
+    # the quadrature run is a quarter period behind, so its bounce phasor is j times the first
+    assert written == [
+        ("cells.dat", {}),
+        ("cells_alone.dat", {"others": 0.0}),
+        ("cells_bounce.dat", {"others": 1.0, "bounce": 1.0, "bounce_phase": 90.0}),
+        ("cells_bounce_q.dat", {"others": 1.0, "bounce": 1.0, "bounce_phase": 180.0}),
+    ]
+    assert [name for name, _ in written] == [f"{run}.dat" for run in modelbench.CELL_RUNS]
+    header = next(line for line in lines if line.startswith(".param"))
+    assert "bounce=0" in header.split() and "others=1" in header.split()
+
+
+def test_reduced_cells_drop_both_terms():
+    currents = np.tile(rectangle(0.27, 0.001), (10, 1))
+    cells = flat_cells(currents)
+    cells.occupancy = np.full(model.POINTS // 2 + 1, -0.001 + 0j)
+    cells.bounce = np.ones((2, model.POINTS // 2 + 1), dtype=complex)
+    plain = modelbench.reduced(cells)
+    assert plain.occupancy is None and plain.bounce is None
+    assert plain.currents is cells.currents and (plain.v_fit, plain.vk, plain.lam) == (1.8, 1e-4, 0.0)

@@ -5,6 +5,8 @@ gumra model fit: drain network at f0 to 5f0
 
 * test current into the drain; the dc sweep draws current out, as the array does
 iin vss drain dc 0 ac 1
+
+* the model's runs put the top level's own instance line here, so that its ports follow the top level
 xmatch drain rfout vcasc vss gumra_match
 
 .control

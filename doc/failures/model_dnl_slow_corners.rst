@@ -38,3 +38,37 @@ carries no response, as the harmonics above the twelfth do (``gumra/model.py``, 
 that sample gives 0.473 LSB. The CI run of commit 4906dfd gives a worst carrier DNL of 0.420 LSB at
 tt, 0.480 at ss_cold (sample 16), 0.487 at ss_hot and 0.356 at ff_hot (sample 18 at those three),
 so the row is met in all 120 samples.
+
+Those figures came from a bench that fitted each sample without the occupancy and the rail bounce,
+while the model rows held the transistors against the model with both. Each sample now fits both
+from its own runs of the cells (``doc/model.rst``). ``signoff sim signoff/gumra.toml model_dnl
+--corner CORNER -j 2`` (30 samples a corner, netlists of commit ac4c136, extracted array, model)
+gives the following worst carrier DNL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Whole model (LSB)
+     - Without the two terms (LSB)
+   * - tt
+     - 0.370 (sample 16)
+     - 0.420 (sample 18)
+   * - ss_cold
+     - 0.578 (sample 16)
+     - 0.480 (sample 16)
+   * - ss_hot
+     - 0.459 (sample 16)
+     - 0.487 (sample 18)
+   * - ff_hot
+     - 0.308 (sample 18)
+     - 0.356 (sample 18)
+
+The row misses at ss_cold in sample 16, and only there. Its worst step is the one to code 56, where
+cell 9 turns on. Taking one term at a time out of that sample's fit (a scratch script on the run
+folder) gives 0.587 LSB with the bounce alone and 0.471 LSB with the occupancy alone. The bounce
+raises the array's dc current as the code rises, so the carrier grows faster toward full scale and
+the steps near the top are larger against the end-point LSB. Cell 9 of that sample was already
+0.48 LSB large from mismatch at the slow corner, for the reason above. The fix is the one above, a
+wider gate pulse at the slow corners, or else less rail bounce at f0. Neither was attempted, and
+the row stands missed at ss_cold.
