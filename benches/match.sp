@@ -39,5 +39,36 @@ let pin = real(vport[0]) * real(iport[0]) + imag(vport[0]) * imag(iport[0])
 let pload = mag(v(rfout)[0])^2 / 50
 let loss = 10 * log10(pin / pload)
 echo "loss_db = $&loss"
+
+* load at f0 with the kit's mim corners wcs, typ and bcs (cap_carea, cap_cpara), the array at this corner
+alterparam cap_carea = 1.65e-15
+alterparam cap_cpara = 1.1
+reset
+ac lin 1 2e9 2e9
+alterparam cap_carea = 1.5e-15
+alterparam cap_cpara = 1.0
+reset
+ac lin 1 2e9 2e9
+alterparam cap_carea = 1.35e-15
+alterparam cap_cpara = 0.9
+reset
+ac lin 1 2e9 2e9
+let zwcs = ac2.v(drain) - ac2.v(vss)
+let ztyp = ac3.v(drain) - ac3.v(vss)
+let zbcs = ac4.v(drain) - ac4.v(vss)
+let rwcs = real(zwcs)
+let rtyp = real(ztyp)
+let rbcs = real(zbcs)
+echo "rload_wcs_ohm = $&rwcs"
+echo "rload_typ_ohm = $&rtyp"
+echo "rload_bcs_ohm = $&rbcs"
+let rmax = max(max(rwcs, rtyp), rbcs)
+let rmin = min(min(rwcs, rtyp), rbcs)
+let zmax = max(max(mag(zwcs), mag(ztyp)), mag(zbcs))
+let zmin = min(min(mag(zwcs), mag(ztyp)), mag(zbcs))
+let rspread = 100 * (rmax / rmin - 1)
+let zspread = 100 * (zmax / zmin - 1)
+echo "load_spread_pct = $&rspread"
+echo "zload_spread_pct = $&zspread"
 .endc
 .end

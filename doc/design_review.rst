@@ -561,10 +561,9 @@ samples, nor tx at ss_cold and ff_hot.
        slow Liberty corner and 0.23 to 0.30 ns at the fast one (a scratch query of the flow's
        routed results with report_checks to each en port, without the 5% derate), so neither
        window is reached at the corner where it lies.
-     - No change to the latch. Two rows run the word bench at the flow's own decoder times, and
-       both give 0 runts (``word --corner ss_hot --at dec_delay=550p,625p,700p`` and ``--corner
-       ff_hot --at dec_delay=230p,300p``). The 450 ps of word_runts lies below the slow decoder's
-       time. A latch whose enable-to-q delay is equal across weights would close the windows.
+     - No change to the latch. Two rows run the word bench at the decoder's own times, since G2
+       taken from ngspice at the rows' corners (470 and 590 ps at ss_hot, 200 and 250 ps at
+       ff_hot), outside both windows. A latch with equal enable-to-q delays was tried (G2).
      - rows ``word_runts_slow_decoder`` and ``word_runts_fast_decoder``
    * - F2
      - The comment above the scale still named 0.82, and ``signoff/pending`` still gave the vdd
@@ -578,3 +577,143 @@ samples, nor tx at ss_cold and ff_hot.
      - Low
      - The plan's figures are restated from the whole sign-off run.
      - ``pulse`` at ss_hot (row ``conduction_match``)
+
+Review of the closed output stage
+---------------------------------
+
+The design of commit ac4c136 was read by one fresh reader who had the specification and the
+project and ran nothing, and scratch probes at code 63 tried a pulsed replica and a replica whose
+switch gate sits below vdd. Each row names the run that now covers the case. Figures without a
+run named are from the CI run of that commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - G1
+     - The row dnl_model ran a reduced model without the rail-bounce and occupancy terms, while
+       the agreement rows validate the full model (nominal carrier DNL 0.129 LSB full against
+       0.080 reduced at ss_cold).
+     - The locked row could pass only on the cut-down model
+     - Every sample now runs the full fit: the cells' four transients (all on, cell 3 alone and
+       the rail bounce at two phases) run in one ngspice run a sample, and the bench also prints
+       the reduced model's figure (``dnl_reduced_lsb``). The row misses at ss_cold and stands in
+       ``signoff/pending``.
+     - ``model_dnl`` at every corner, 30 samples (row ``dnl_model``)
+   * - G2
+     - The weight-8 latch's q lagged the weight-1 latch's by 50 to 98 ps at ss_hot, and the word
+       rows ran decoder delays taken from the flow at other temperatures.
+     - A word change can cut a pulse at a real decoder delay
+     - The rows now run the decoder's clk_w to en time simulated at their own corner with the
+       kit's cells and routed loads, with the 5% derate. A latch with equal enable-to-q delay
+       (x_b and q scaled as weight plus 3, a dummy on x) brought the spread to 8 ps but raised
+       the model's nominal carrier DNL at ss_cold from 0.126 to 0.210 LSB, so it was not kept
+       (``doc/failures/latch_timing.rst``).
+     - rows ``word_runts``, ``word_runts_slow_decoder``, ``word_runts_fast_decoder``; ``make
+       word_sweep`` (5 ps steps, record in ``doc/decoder.rst``)
+   * - G3
+     - A gate that peaked above 0.9 vdd for 0.8 of the median width counted as on, so a pulse cut
+       by up to 20% was not a runt.
+     - Misses a partial word change
+     - Each cell counts its weight times its width at half vdd over its own steady width, and a
+       cycle more than 0.5 LSB from both codes is a runt. The rows now also count the narrower
+       first pulses after the 8 to 55 step and stand in ``signoff/pending``.
+     - pytest cases with a cut pulse (``tests/test_measure.py``); ``word``
+   * - G4
+     - switch_drop was read with the gate held at vdd, above the 1.03 V that the driver reaches
+       within the pulse at ss_hot.
+     - Overstated the switch's margin
+     - The unit bench first runs the pulse generator and the drivers, and holds the gate at the
+       level they reach (``gate_level_v``). The row misses and stands in ``signoff/pending``.
+     - ``unit`` at ss_hot (row ``switch_drop``)
+   * - G5
+     - The ripple post read only rfout, so a record without ripple on vcasc passed at the
+       numerical floor.
+     - The locked ripple row could not fail on a lost input
+     - The post measures the 50 MHz ripple on the die's vcasc and refuses a record with less
+       than half of the 50 mV applied.
+     - pytest case with a flat vcasc; ``ripple``
+   * - G6
+     - The pulse bench held every drain at vcasc, so the conduction rows were read at a drain that
+       never occurs.
+     - Rows read in the wrong operating point
+     - A reference array at code 63 drives the real match into 50 ohm, the measured cells' drains
+       follow a copy of its drain, and an all-off array at the same drain removes the
+       capacitive current (``doc/failures/pulse_bench_drain.rst``).
+     - ``pulse`` (rows ``conduction_*``, ``unit_f0_ratio``)
+   * - G7
+     - The vdd power was labelled as including the decoder, whose logic runs in Icarus and draws
+       nothing.
+     - Mislabelled figure
+     - The label says pulse generator, drivers, bias and the decoder's output buffers.
+     - README and ``doc/datasheet.rst``
+   * - G8
+     - reset_off did not check that the array conducted before reset, and its figures were
+       exempt from the guard against a negative value meeting a lone max.
+     - The row could pass with no running phase
+     - A row holds the running current before reset to a quarter of its lowest value, and the
+       off current keeps its sign with the guard in force.
+     - ``reset`` (rows ``reset_off``, ``reset_running``)
+   * - G9
+     - A mean-current loop from a pulsed replica left the array's DC current 1.28 times larger at
+       ff_hot than at ss_hot and settled in 300 to 400 ns.
+     - A lever that does not work
+     - No loop. The DC replica's switch gate sits on a divider at about 0.78 vdd whose rsil leg
+       lowers it when hot, and the array's DC current spreads 1.12 over the nine corners
+       against 1.34 before. A load set by coils was tried three times and not kept
+       (``doc/failures/load_set_by_coils.rst``).
+     - ``tx`` (``array_idc_ma``) at every corner and ``make crossed``; ``match`` (row
+       ``load_spread``)
+
+Review of the compensated bias
+------------------------------
+
+The plan in ``doc/output_stage.rst`` (the replica's switch gate on a divider below vdd with an
+rsil leg, the mirror at 5:18, the landed drain network) was read by one fresh reviewer who had
+only the specification and the plan, with a scratch copy of the project that held the planned
+netlists. It ran tx, step, dnl, ripple, vstep and unit at the slow corners, step at ff_hot_low
+and ss_hot_bcs, and small decks of the bias alone, and reproduced the plan's figures. It did not
+run the model, pulse, word or reset benches, nor tx at the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 14 26 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - H1
+     - ``signoff sim corners/crossed.toml step --corner ss_hot_bcs`` gives a drain minimum of
+       0.4788 V after a 0 to 63 step, against 0.48 V (0.576 V before). The plan gave the crossings
+       only as settled probes.
+     - Major: a drain limit missed at a crossing
+     - Not fixed. Less current at the hot slow corners (a smaller rsil share) would clear it at
+       about 0.2 dB of output power there, which the pout row cannot spare. The crossing stands
+       in ``signoff/pending`` (crossing_headroom) and the plan now gives the step minima.
+     - ``make crossed`` (step at ss_hot_bcs)
+   * - H2
+     - ``unit`` at ss_hot gives 0.0807 V across the switch with the gate at vdd (0.0728 V with the
+       landed bias), and 0.097 V with the gate at the drivers' level (G4).
+     - Blocking for the row
+     - Not fixed: a 40 um switch with the drivers scaled with it lowered the output power to
+       12.56 dBm at ss_hot (``doc/failures/efficiency_attempts.rst``, attempt 7). The row stands in
+       ``signoff/pending``.
+     - ``unit`` at ss_hot (row ``switch_drop``)
+   * - H3
+     - At ss the replica's current source is in triode, so vbn follows vdd (0.45 V/V at ss_hot
+       against 0.005) with a pole near 1.2 MHz. After reset release vdd falls by 4 mV and the
+       full-scale current drifts up by 1.1%, only 0.14% of it within 50 ns; vstep reads 0.096
+       LSB/mV after two words and 0.075 after 13. The plan had stated 8 ns and no change at reset.
+     - Major: the bench figures at ss sit up to 0.9% below the bias's steady state
+     - The plan is corrected. A divider fed from a copy of iref would remove the supply term but
+       also the compensation of the drive's spread with vdd; not built. Longer benches were not
+       taken, since holding off about 300 ns would make tx about four times longer. Listed in
+       ``signoff/pending`` (bias_settling).
+     - the reviewer's scratch decks of the bias alone; ``vstep`` at ss_cold

@@ -392,3 +392,51 @@ to 10.94 dBm (ss_hot, extracted array). The factor that is short is the array's 
 at ss_hot against about 1.9, and after it the swing at the slow corners, which one load cannot
 raise while the array's fundamental spreads by 1.30 from ss_hot to ff_hot. Both rows stay in
 ``signoff/pending`` with these figures.
+
+Attempt 7: a bias that holds the array's current over corners
+--------------------------------------------------------------
+
+The bias replica's switch gate was moved from vdd to a divider at about 0.78 vdd with an rsil leg
+that lowers it when hot, and the pmos mirror was rescaled (``doc/output_stage.rst``). The
+figures are from ``signoff sim`` of ``tx`` and ``step`` on scratch copies of the project with the
+change (extracted array), before the change was built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mirror
+     - tt pout / eff
+     - ss_cold pout / eff
+     - ss_hot pout / eff
+     - ff_hot pout / eff
+     - step settling ss_cold / ss_hot (LSB)
+   * - landed 5:20, gate at vdd
+     - 13.41 / 21.6
+     - 11.45 / 18.9
+     - 10.94 / 17.3
+     - 13.89 / 20.9
+     - 0.07 / 0.10
+   * - 5:19
+     - 13.65 / 22.4
+     - 13.00 / 23.8
+     - 12.96 / 23.4
+     - 13.78 / 20.5
+     - 0.50 / 0.61
+   * - 5:18
+     - 13.22 / 21.0
+     - 12.44 / 21.9
+     - 12.44 / 21.6
+     - 13.39 / 19.3
+     - 0.32 / 0.47
+
+At 5:19 the slow corners reach 13.0 dBm with the settled drain minimum at 0.57 V and 0.50 V
+after a step, but the carrier of the first word after a 0 to 63 step falls 0.6 LSB short at
+ss_hot, against the 0.5 LSB of step_settle. The error grows with the current (0.32 LSB at 5:17,
+0.47 at 5:18, 0.61 at 5:19) and follows the switch gates' peak as vdd rings after the step.
+Holding vbn and vcg with ideal sources left it at 0.60 LSB, so the bias is not its cause. A
+vcg 50 mV lower gave 12.75 dBm with 0.55 LSB and 50 mV higher 13.07 dBm with 0.64 LSB at ss_hot,
+a 40 um switch with the drivers scaled with it 12.56 dBm with 0.66 LSB, and twice the vcasc
+decoupling 1.14 LSB. The mirror is therefore 5:18. The worst-corner efficiency moves from 17.3%
+(ss_hot) to 19.3% (ff_hot), and output power at the slow corners from 10.94 to 12.44 dBm, 0.56 dB
+short. What is short at the slow corners is the settling of the first word after a full-scale
+step, which caps the current there, and at ff_hot the vdd share of the supply power (34%).

@@ -101,6 +101,7 @@ tt, and `make test` passes the tests and runs the whole sign-off.
 | `make iref` | runs tx and step at ss_cold and ff_hot with iref 10% low and high, outside CI; a missed row makes it fail once both corners have run |
 | `make bw` | runs the carrier sweep at ss_cold, ss_hot and ff_hot, outside CI (CI runs it at tt) |
 | `make crossed` | runs the stepped transient, the model and each block's shortest bench at the crossed corners of `corners/crossed.toml`, outside CI |
+| `make word_sweep` | runs the word steps at ss_hot and ff_hot with the decoder delay in 5 ps steps over its own range, outside CI, and records the runts in `build/word_sweep/runts.txt` |
 | `make plots` | draws the datasheet's curves from the records of a whole sign-off run |
 
 `make tx` prints the bench's figures and then a line for each row, saying whether it was met or
