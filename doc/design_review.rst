@@ -489,8 +489,8 @@ of the efficiency budget against those waveforms found C6 to C10.
 Review of the narrower switch
 -----------------------------
 
-The second pass on the unit and its drive (``doc/output_stage.rst``, "Unit and drive, second
-pass") was read by one fresh reader with only the specification and that plan. It ran the unit,
+The second pass on the unit and its drive (then a section of
+``doc/output_stage.rst``, now its "Drive") was read by one fresh reader with only the specification and that plan. It ran the unit,
 pulse, tx, step, word, dnl and reset benches on the planned schematic at the worst corner of each
 case, with and without the drawn wire loads added in copies of the decks. The switch drop (0.073
 to 0.075 V at ss_hot over four mismatch samples), the tail, the step, word changes at both decoder
@@ -531,8 +531,8 @@ found sound.
 Review of the driver scale
 --------------------------
 
-The drivers' gate path scaled from 0.82 to 0.94 (weight + 0.25) (``doc/output_stage.rst``, "Driver
-scale for the slow corners") was read by one fresh reader with only the specification and that
+The drivers' gate path scaled from 0.82 to 0.94 (weight + 0.25) (``doc/output_stage.rst``,
+"Drive") was read by one fresh reader with only the specification and that
 plan. It ran step at ss_cold and ff_hot, word at ss_hot and ff_hot at both decoder delays of the
 row and between them, reset at ss_hot, vstep at ss_cold, tx at tt and ss_hot, unit and pulse at
 ss_hot, and small decks of its own for the pulse net's input capacitance and for the enable's

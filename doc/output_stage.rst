@@ -32,14 +32,30 @@ the drain after turn-off, and vbn does not see the current source's gate charge.
      - 96 um / 0.18 um, 16 fingers
      - vbn
 
+Drive
+-----
+
+The pulse generator forms the pulse from the buffered quadrature clocks with one nand3 and one
+inverter onto the pulse net, and each cell's driver (``netlist/gumra_drv.spice``) latches en while
+the pulse is low and gates the pulse with a nand and an inverter onto the switch gates. The gate
+path is scaled by 0.94 (weight + 0.25), so that every cell sees nearly the same gate waveform with
+the drawn switch-gate wire (about 8 fF a unit). The switch is 36 um, the width that its own
+overdrive needs at ss_hot with the gate at vdd. The scale is 0.94 rather than the 0.82 that the
+switch's gate energy alone needs, so that the slow-corner gates come nearer vdd and the cells'
+carrier weights spread less: in ss_hot mismatch sample 18 the seven 8-unit cells' gate peaks
+spread from 0.983 to 1.014 V at 0.82, and the transistors' carrier DNL at code 8 fell from 0.503
+to 0.445 LSB at 0.94 (the model's cells deck). At ss the gates still peak
+near 1.0 V within the pulse and the cells conduct 29 to 31% of the period, against 35% at tt
+(``pulse``), so the array's fundamental over its mean is 1.30 to 1.50 (``doc/failures/unit_probe.rst``,
+``doc/failures/conduction_attempts.rst``).
+
 Bias
 ----
 
 ``netlist/gumra_bias.spice`` mirrors the 100 uA reference into a replica of a quarter unit, in the
 same order as the array (40 um cascode, 9 um switch, 24 um current source), whose current-source
 gate is taken from the top of the stack. vbn is the replica's gate voltage through about 50 ohm of
-rppd and 150 pF of cap_cmim. The cascode gate vcg comes from a diode stack fed from vcasc, as
-before.
+rppd and 150 pF of cap_cmim. The cascode gate vcg comes from a diode stack fed from vcasc.
 
 .. list-table::
    :header-rows: 1

@@ -259,8 +259,8 @@ network was not changed.
 Attempt 6: the drivers scaled up for the slow corners
 -----------------------------------------------------
 
-The drivers' gate path went from 0.82 to 0.94 (weight + 0.25) (``doc/output_stage.rst``, "Driver
-scale for the slow corners"), because the slow-corner gates peak below vdd and the cells conduct
+The drivers' gate path went from 0.82 to 0.94 (weight + 0.25) (``doc/output_stage.rst``,
+"Drive"), because the slow-corner gates peak below vdd and the cells conduct
 only near the top of the swing. ``signoff sim signoff/gumra.toml tx`` at each corner on a scratch
 copy with the change (extracted array; the copy held 1.15 times 0.82, and the whole sign-off run of
 the built 0.94 agrees within 0.01 dB and 0.02 points):

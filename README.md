@@ -2,8 +2,8 @@
 
 Gumra is a 6-bit digital polar power amplifier for 2.0 GHz in IHP SG13G2. The amplitude word turns
 on switched current-source cells (three binary cells of 1, 2 and 4 units and seven thermometer
-cells of 8 units, 63 units in all). Every unit conducts for 25% of each carrier period into an
-L-match with a series trap at 2f0, for at least 13 dBm into 50 ohm. The bias, not the supply, sets the output current. The
+cells of 8 units, 63 units in all). Every unit conducts for a pulse of about a quarter of each carrier period into
+an L-match with a series trap at 2f0, for at least 13 dBm into 50 ohm. The bias, not the supply, sets the output current. The
 reduced conduction angle trades peak power for efficiency, and the drain swings to nearly twice the
 cascode supply, so that supply stays near 1.8 V to keep the thick-oxide cascode within its 3.3 V
 rating.
@@ -18,65 +18,98 @@ rating.
 
 ## Results
 
-The figures below are from the CI run of commit 4906dfd (`.ci/run` on a clean clone, one whole
-`signoff run signoff/gumra.toml` with fixed seeds). The transistor figures use the extracted array:
-gumra_array drawn in Magic, extracted with capacitance only and merged to 33 devices (`make
-layout`), inside the schematic of every other block. Rows marked model come from the model fitted
-at that corner (`doc/model.rst`). Power, efficiency and the drain voltages are at code 63 unless a
-row says otherwise. `doc/datasheet.rst` gives every row, the plots, the operating conditions, the
-carrier sweep and the reference-current sweep.
+The figures below are from the CI run of commit df7a4c3 (`.ci/run` on a clean clone, one whole
+`signoff run signoff/gumra.toml` with fixed seeds). The transistor figures use the extracted array
+(gumra_array drawn in Magic, extracted with capacitance only and merged to 33 devices by `make
+layout`) inside the schematic of every other block. Rows marked model come from the model fitted
+at that corner (`doc/model.rst`). The decoder rows come from Icarus on the RTL and from the stock
+flow. Power, efficiency and the drain voltages are at code 63 unless a row says otherwise.
+`doc/datasheet.rst` gives every row, the plots, the operating conditions, the carrier sweep and the
+reference-current sweep.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Output power (dBm) | at least 13 | 13.41 | 11.45 | 10.94 | 13.89 | tx |
-| Efficiency, all supplies (%) | at least 28 | 21.6 | 18.9 | 17.3 | 20.9 | tx |
-| Total supply power (mW) | at most 110 at tt | 101.2 | 73.8 | 71.8 | 117.2 | tx |
-| vdd power, pulse generator, drivers and decoder (mW) | | 29.6 | 21.7 | 21.4 | 38.4 | tx |
-| Drain fundamental (V) / array fundamental in phase with it (mA) | | 1.016 / 57.3 | 0.771 / 47.7 | 0.727 / 44.9 | 1.134 / 58.3 | tx |
-| AM-PM, codes 8 to 63 (deg) | at most 12 | 3.20 | 7.32 | 6.27 | 2.27 | tx |
-| Drain minimum while conducting / peak (V) | 0.48 / 3.3 | 0.734 / 2.75 | 0.729 / 2.43 | 0.779 / 2.38 | 0.800 / 3.02 | tx |
-| Settling after a 0 to 63 or 63 to 0 step (LSB) | at most 0.5 | 0.25 | 0.07 | 0.10 | 0.26 | step |
-| Ripple sideband (dBc) | at most -40 | -49.7 | -47.1 | -47.3 | -51.6 | ripple |
-| Worst DC DNL over 30 samples (LSB) | at most 0.5 | 0.365 | 0.419 | 0.276 | 0.261 | dnl |
-| Worst carrier DNL over 30 samples (LSB, model) | at most 0.5 | 0.420 | 0.480 | 0.487 | 0.356 | model_dnl |
-| Model against transistors, power / phase (dB / deg) | 0.5 / 3 | 0.43 / 1.35 | 0.28 / 1.22 | 0.26 / 0.98 | 0.39 / 1.89 | model |
-| EVM, 16-QAM polar record (dB, model, stretch) | at most -25 | -37.5 | -33.6 | -35.7 | -40.5 | evm |
-| Conduction, lowest to highest weight (%) | 24 to 26 | 31.6 to 34.9 | 23.7 to 25.7 | 24.2 to 28.0 | 29.2 to 31.9 | pulse |
-| Pulse net width at half vdd (%) | | 31.1 | 32.7 | 32.5 | 28.7 | pulse |
-| Unit I(f0)/Idc, worst weight | at least 1.7 | 1.39 | 1.45 | 1.39 | 1.40 | pulse |
-| Carrier change for a vdd step (LSB/mV, stretch) | at most 0.037 | | 0.082 | | | vstep |
-| Match and choke loss (dB) | at most 1.2 | 1.267 | 1.268 | 1.268 | 1.285 | match |
-| Runt pulses at word changes, decoder at 120 / 450 ps and at its own times | none | | | 0 | 0 | word |
+| Output power (dBm) | at least 13 | 13.22 | 12.44 | 12.44 | 13.39 | tx |
+| Efficiency, all supplies (%) | at least 28 | 21.0 | 21.9 | 21.6 | 19.3 | tx |
+| Total supply power (mW) | at most 110 at tt | 100.0 | 79.9 | 81.0 | 113.2 | tx |
+| vdd power of the pulse generator, drivers, bias and the decoder's output buffers (mW) | | 29.7 | 22.1 | 21.9 | 38.5 | tx |
+| Array DC current (mA) | | 39.1 | 35.7 | 36.5 | 37.8 | tx |
+| Drain fundamental (V) / array fundamental in phase with it (mA) | | 0.995 / 56.1 | 0.864 / 53.4 | 0.864 / 53.4 | 1.071 / 55.0 | tx |
+| AM-PM, codes 8 to 63 (deg) | at most 12 | 3.13 | 8.54 | 8.07 | 2.14 | tx |
+| Drain minimum while conducting / peak (V) | 0.48 / 3.3 | 0.755 / 2.73 | 0.629 / 2.52 | 0.630 / 2.52 | 0.863 / 2.96 | tx |
+| Settling after a 0 to 63 or 63 to 0 step (LSB) | at most 0.5 | 0.25 | 0.32 | 0.47 | 0.27 | step |
+| Ripple sideband (dBc) | at most -40 | -50.0 | -46.6 | -45.8 | -52.2 | ripple |
+| Worst DC DNL over 30 samples (LSB) | at most 0.5 | 0.313 | 0.326 | 0.172 | 0.228 | dnl |
+| Worst carrier DNL over 30 samples (LSB, model) | at most 0.5 | 0.347 | 0.619 | 0.746 | 0.285 | model_dnl |
+| Model against transistors, power / phase (dB / deg) | 0.5 / 3 | 0.41 / 1.42 | 0.29 / 1.28 | 0.28 / 0.90 | 0.38 / 2.35 | model |
+| EVM, 16-QAM polar record (dB, model, stretch) | at most -25 | -37.5 | -32.8 | -34.5 | -40.0 | evm |
+| Conduction, lowest to highest weight (%) | 24 to 26 | 35.0 to 35.7 | 29.3 to 30.6 | 29.2 to 30.8 | 29.7 to 30.9 | pulse |
+| Pulse net width at half vdd (%) | | 32.7 | 35.5 | 34.6 | 29.5 | pulse |
+| Unit I(f0)/Idc, worst weight | at least 1.7 | 1.28 | 1.34 | 1.30 | 1.28 | pulse |
+| Carrier change for a vdd step (LSB/mV, stretch) | at most 0.037 | | 0.096 | | | vstep |
+| Switch drop at full current, gate at the drivers' 1.017 V (V) | at most 0.08 | | | 0.097 | | unit |
+| Match and choke loss (dB) | at most 1.2 | 1.268 | 1.268 | 1.268 | 1.285 | match |
+| Load spread over the MIM corners wcs, typ and bcs (%) | at most 3 | 18.1 | 17.7 | 16.8 | 17.9 | match |
+| Runt pulses at word changes, decoder at 120 / 450 ps | none | | | 4 / 5 | 1 / 1 | word |
+| Runt pulses at word changes, decoder at its own times | none | | | 4 / 4 | 1 / 1 | word |
+| Array current at code 63 before reset, clocks held high (mA) | at least 23 | 108.7 | | 110.7 | 110.5 | reset |
 | Array current in reset (mA) | at most 0.1 | 0.032 | | 0.049 | 0.036 | reset |
 | Decoder bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | | logic |
 | Decoder route violations, setup / hold slack (ns) | 0, at least 0 | 0, 0.965 / 0.110 | | | | flow |
 
-The decoder's slacks are the worst over the slow and fast Liberty corners with a 5% derate, at
-250 MHz. Limits without a row of the specification are the project's own, from its design review
+The decoder's logic runs in Icarus and draws nothing, so its share of the vdd row is its ten
+output buffers. The decoder's own times are 470 and 590 ps at ss_hot and 200 and 250 ps at ff_hot.
+The decoder's slacks are the worst over the slow and fast Liberty corners with a 5% derate, at 250
+MHz. Limits without a row of the specification are the project's own, from its design review
 (`doc/design_review.rst`).
 
 ## Status
 
-The sign-off run ends in SIGNOFF OPEN: every item that fails stands in `signoff/pending` with its
-worst value, and nothing is signed off. The drawn core alone passes its own configuration,
-`signoff/gumra_array.toml` (SIGNOFF PASS).
+The sign-off run ends in SIGNOFF OPEN, and nothing is signed off. Of the 37 rows of
+`signoff/gumra.toml` that are not stretch rows, 24 pass, and 3 of its 4 planted faults are caught.
+Every item that fails stands in `signoff/pending` with its figure and cause, so `make test` passes. The drawn core alone
+passes its own configuration, `signoff/gumra_array.toml` (SIGNOFF PASS), with a full-scale current
+of 102.1 to 112.0 mA against 92 to 113 mA.
 
-The whole circuit works at every corner on the extracted array, and DC DNL, the model's carrier
-DNL, AM-PM, ripple, headroom, drain peak, total power at tt, word changes, reset, the full-scale
-spread and the settling after a full-scale word step meet their limits. The model agrees with the
-transistors within 0.43 dB and 1.9 degrees at every corner, the decoder passes its testbench, its
-reset test and the stock flow, and the planted faults in the model and the decoder are caught.
-Output power, efficiency and the conduction rows miss, each after three or more recorded attempts
-(`doc/failures/efficiency_attempts.rst`, `doc/failures/load_at_limits.rst`,
-`doc/failures/conduction_attempts.rst`, `doc/failures/unit_probe.rst`). At the slow corners the
-pulse net and each driver stage take about a fifth of the period to switch, so the array's
-fundamental over its mean is 1.44 to 1.49 against about 1.9 that 28% at ss_hot needs, and the cells
-conduct 24 to 26% against 31% at tt. The array's fundamental is then 1.30 times larger at ff_hot
-than at ss_hot, and one load must keep fast transistors at the lowest cascode supply inside the
-drain limits, so the slow corners use only part of their swing. The settling after a word step
-rests on a bleeder in each driver that holds the vdd current nearly constant, so vdd power at low
-codes is higher than at code 63 (`doc/failures/supply_ringing.rst`), and the first word change
-should come at least 10 ns after reset release.
+The whole circuit works at every corner on the extracted array. These rows are met: the rising
+steps, AM-PM, total power at tt, DC DNL, the full-scale spread, the model's carrier DNL without
+mismatch, the model's agreement with the transistors (0.41 dB and 2.4 degrees at worst), ripple,
+the drain headroom and peak, the settling after a full-scale word step and its drain limits, the
+3f0 impedance, the lowest weight's conduction, the current in reset and the running current before
+it. The decoder passes its testbench, its reset test and the stock flow, and the stretch rows on
+bandwidth (tt) and EVM are met.
+
+These rows are pending, with the attempts recorded in `doc/failures/`:
+
+| Item | Worst in the CI run | Limit |
+|---|---|---|
+| Output power | 12.44 dBm at ss_hot | at least 13 |
+| Efficiency | 19.3% at ff_hot | at least 28% |
+| Carrier DNL under mismatch (model) | 0.746 LSB at ss_hot sample 2 | at most 0.5 |
+| Conduction of the highest weight | 35.7% at tt | at most 26% |
+| Conduction spread across the weights, nominal / under mismatch | 5.14% at ss_hot / 8.18% at ss_cold | at most 0.5% |
+| Unit I(f0)/Idc | 1.28 at tt | at least 1.7 |
+| Switch drop | 0.097 V at ss_hot | at most 0.08 V |
+| Match and choke loss | 1.285 dB at ff_hot | at most 1.2 |
+| Load spread over the MIM corners | 18.1% at tt | at most 3% |
+| Runt pulses at word changes | 5 at ss_hot (450 ps) | none |
+| Planted fault pulse_no_inverter | no catch, because conduction_high fails without it | caught |
+
+The stretch row on vdd sensitivity is missed (0.096 LSB a mV at ss_cold against 0.037), which does
+not hold sign-off open. The bias holds the array's DC current at 35.7 to 39.1 mA, and at the slow
+corners that current is capped by the settling after a word step, so output power misses there by
+0.56 dB. At every corner the pulse net and the drivers leave the cells conducting 29 to 36% of the
+period, so the array's fundamental over its mean is 1.43 to 1.50 against the 1.9 or so that 28%
+needs. All runts but one fall after the step 8 to 55, while vdd recovers from 47 units turning on
+at once. The settling after a word step rests on a bleeder in each driver that holds the vdd
+current nearly constant, so vdd power at low codes is higher than at code 63
+(`doc/failures/supply_ringing.rst`), and the first word change should come at least 10 ns after
+reset release.
+
+The matching network is not drawn. The carrier sweep at the other corners (`make bw`), the
+reference-current sweep (`make iref`) and the crossed corners (`make crossed`) run outside CI and
+have not been run on the present bias. The project's own open items stand in `signoff/pending` as
+well, and `doc/datasheet.rst` lists every entry under Limitations.
 
 ## Running it
 
