@@ -428,9 +428,7 @@ The corners are those of the specification: tt (1.2 V, 1.8 V, 25 C), ss_cold (1.
 -20 C), ss_hot (1.08 V, 1.62 V, 85 C) and ff_hot (1.32 V, 1.98 V, 85 C), with the slow and fast
 resistor, capacitor and HBT corners at ss and ff. The decoder's slacks are the worst over the kit's
 slow and fast Liberty corners with a 5% derate, at 250 MHz. The crossed corners of ``make
-crossed`` are given in ``doc/crossed_corners.rst``, from a run on the design of commit 88fa987 with
-the previous bias, whose replica switch gate sat at vdd. A code-63 probe of the crossings on the
-present bias, from scratch copies outside CI, is in ``doc/output_stage.rst``.
+crossed`` are given in ``doc/crossed_corners.rst``, from a run on the design of commit df7a4c3.
 
 Carrier frequency
 ~~~~~~~~~~~~~~~~~
@@ -440,52 +438,52 @@ at tt only, and the tt column below is from the CI run of commit df7a4c3. At tt 
 stays within 0.3 dB of its value at 2.0 GHz over the whole range, and the drain comes nearest its
 limits at 2.2 GHz (0.665 V while conducting, 2.80 V peak).
 
-The other three columns are from an earlier run of ``make bw`` on the design of commit 88fa987
-(extracted array, 5.6 minutes on 8 cores), on the previous bias with the replica's switch gate at
-vdd. ``make bw`` has not been run on the present bias. In that earlier run the drain stayed within
-its limits (0.48 V while conducting, 3.3 V peak) over the whole range at every corner, the closest
-being 0.620 V at ss_cold and 3.10 V at ff_hot, both at 1.8 GHz. At the slow corners the output
-power fell steeply above 2.0 GHz (6.4 dB at 2.2 GHz at ss_cold), and the 1 dB bandwidth was 212
-MHz at ss_cold and 201 MHz at ss_hot. That run does not separate the shorter pulse, whose slow
-edges take a larger part of it, from the match's shift at the wcs MIM corner.
+The other three columns are from ``make bw`` on the design of commit df7a4c3 (extracted array,
+6.0 minutes on 8 cores, outside CI). The drain stays within its limits (0.48 V while conducting,
+3.3 V peak) over the whole range at every corner, the closest being 0.517 V at ss_hot at 1.8 GHz
+and 3.03 V at ff_hot at 1.8 GHz. At the slow corners the output power peaks below the carrier:
+13.19 dBm at ss_cold and 13.35 dBm at ss_hot at 1.8 GHz, against 12.43 dBm at 2.0 GHz, and it
+falls 7 dB by 2.2 GHz. The 1 dB bandwidth is 215 MHz at ss_cold and 204 MHz at ss_hot. These runs
+do not separate the pulse's share of the period, which grows with its slow edges as the period
+shrinks, from the match's shift at the wcs MIM corner.
 
 .. list-table:: Output power (dBm), drain minimum / peak (V)
    :header-rows: 1
 
    * - Carrier
      - tt (CI, df7a4c3)
-     - ss_cold (88fa987)
-     - ss_hot (88fa987)
-     - ff_hot (88fa987)
+     - ss_cold (make bw)
+     - ss_hot (make bw)
+     - ff_hot (make bw)
    * - 1.8 GHz
      - 12.92, 0.731 / 2.77
-     - 12.25, 0.620 / 2.48
-     - 11.92, 0.665 / 2.44
-     - 13.29, 0.797 / 3.10
+     - 13.19, 0.523 / 2.57
+     - 13.35, 0.517 / 2.58
+     - 12.79, 0.860 / 3.03
    * - 1.9 GHz
      - 13.15, 0.738 / 2.74
-     - 12.07, 0.671 / 2.44
-     - 11.67, 0.718 / 2.40
-     - 13.69, 0.783 / 3.06
+     - 13.05, 0.569 / 2.53
+     - 13.16, 0.564 / 2.54
+     - 13.19, 0.853 / 3.00
    * - 2.0 GHz
      - 13.19, 0.757 / 2.72
-     - 11.43, 0.731 / 2.43
-     - 10.93, 0.780 / 2.39
-     - 13.88, 0.796 / 3.01
+     - 12.42, 0.629 / 2.52
+     - 12.43, 0.630 / 2.52
+     - 13.38, 0.866 / 2.95
    * - 2.1 GHz
      - 13.14, 0.755 / 2.72
-     - 9.92, 0.761 / 2.46
-     - 9.30, 0.820 / 2.40
-     - 13.94, 0.839 / 3.00
+     - 10.83, 0.670 / 2.56
+     - 10.64, 0.689 / 2.54
+     - 13.42, 0.900 / 2.94
    * - 2.2 GHz
      - 13.06, 0.665 / 2.80
-     - 5.01, 0.814 / 2.32
-     - 4.75, 0.848 / 2.30
-     - 13.91, 0.879 / 3.03
+     - 5.47, 0.768 / 2.37
+     - 5.47, 0.779 / 2.36
+     - 13.39, 0.946 / 2.97
    * - 1 dB bandwidth (MHz)
      - 400
-     - 212
-     - 201
+     - 215
+     - 204
      - 400
 
 Efficiency budget
@@ -809,15 +807,14 @@ Reference current
 -----------------
 
 Output power and swing scale with iref. ``make iref`` runs the tx and step benches at ss_cold and
-ff_hot with iref_dc at 90 and 110 uA, outside CI. The figures below are from an earlier run of that
-target on the design of commit 88fa987 (extracted array, 8.8 minutes on 8 cores, 27.7 CPU-minutes),
-on the previous bias with the replica's switch gate at vdd. ``make iref`` has not been run on the
-present bias.
+ff_hot with iref_dc at 90 and 110 uA, outside CI. The figures below are from its run on the design
+of commit df7a4c3 (extracted array, 7.8 minutes on 8 cores, 24 CPU-minutes).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner, iref
+     - Array DC current (mA)
      - Output power (dBm)
      - Efficiency (%)
      - Supply power (mW)
@@ -826,45 +823,49 @@ present bias.
      - Step settling (LSB)
      - Drain minimum / peak after the step (V)
    * - ss_cold, 90 uA
-     - 10.58
-     - 16.6
-     - 68.9
-     - 0.814 / 2.35
-     - 6.44
-     - 0.13
-     - 0.701 / 2.41
+     - 31.6
+     - 11.31
+     - 18.5
+     - 73.1
+     - 0.746 / 2.42
+     - 7.13
+     - 0.09
+     - 0.641 / 2.47
    * - ss_cold, 110 uA
-     - 12.22
-     - 21.2
-     - 78.4
-     - 0.651 / 2.50
-     - 8.29
-     - 0.18
-     - 0.562 / 2.55
+     - 39.8
+     - 13.45
+     - 25.4
+     - 87.0
+     - 0.524 / 2.62
+     - 10.47
+     - 0.61
+     - 0.471 / 2.65
    * - ff_hot, 90 uA
-     - 13.03
-     - 18.3
-     - 110.1
-     - 0.905 / 2.91
-     - 1.89
-     - 0.22
-     - 0.827 / 2.94
+     - 34.3
+     - 12.49
+     - 16.7
+     - 106.2
+     - 0.969 / 2.85
+     - 1.87
+     - 0.23
+     - 0.885 / 2.88
    * - ff_hot, 110 uA
-     - 14.64
-     - 23.4
-     - 124.1
-     - 0.705 / 3.12
-     - 2.94
-     - 0.32
-     - 0.637 / 3.15
+     - 41.2
+     - 14.19
+     - 21.8
+     - 120.1
+     - 0.764 / 3.06
+     - 2.64
+     - 0.31
+     - 0.690 / 3.09
 
-In that run the drain limits (0.48 V while conducting, 3.3 V peak) and the settling held at all
-four points. Output power missed 13 dBm at ss_cold at both currents, and efficiency missed 28% at
-every point. The supply row of 110 mW holds at tt only, but ``signoff sim`` judges every row of a
-bench at the corner that it runs, so it prints that row as missed at ff_hot. The target fails on
-these misses once both corners have run, as it is meant to. At ss_cold the extra 10% of current was
-worth 4.6 points of efficiency, because the drain there had swing to spare on the previous bias
-(``doc/failures/load_at_limits.rst``).
+With iref 10% high at ss_cold the step rows miss: the first word after a 0 to 63 step settles to
+0.61 LSB against 0.5, and the drain falls to 0.471 V after the step against 0.48 V. The bias
+compensation leaves the slow corners at the current that step_settle allows, so a reference 10%
+high takes them past it. The settled drain limits hold at all four points. Output power misses
+13 dBm with iref 10% low at both corners, and efficiency misses 28% at every point. The supply row of 110 mW holds at tt only, but ``signoff sim`` judges every row of a bench
+at the corner that it runs, so it prints that row as missed at ff_hot. The target fails on these
+misses once both corners have run, as it is meant to.
 
 Model, noise and EVM
 --------------------
@@ -1040,17 +1041,11 @@ The second table holds the project's own open items, which do not keep the sign-
        than the net is wide (see Pulse and drive).
    * - ``dc_current_spread``
      - 1.12 over the four corners and the five crossings, against the aim of 1.08. The CI run gives
-       35.7 mA at ss_cold to 39.1 mA at tt, and the code-63 probe on scratch copies outside CI gives
-       40.1 mA at ss_cold_high (``doc/output_stage.rst``).
+       35.7 mA at ss_cold to 39.1 mA at tt, and ``make crossed`` gives 40.1 mA at ss_cold_high
+       (``doc/crossed_corners.rst``).
      - The compensation is a divider and an rsil temperature term. The residual is cold and
        high-vdd at ss against fast and low-vdd (``doc/output_stage.rst``,
        ``doc/failures/bias_compensation.rst``).
-   * - ``crossing_headroom``
-     - Not run in CI. With the 18% load spread, the crossing ss_hot_bcs (slow transistors, bcs
-       MIMs) falls to 0.4788 V after a 0 to 63 step against the 0.48 V of step_headroom and
-       settles at 0.525 V (``signoff sim corners/crossed.toml step --corner ss_hot_bcs``).
-     - The locked corners settle at 0.629 V or more in the CI run. The case is recorded in
-       ``doc/design_review.rst`` (H1) and ``doc/crossed_corners.rst``.
    * - ``bias_settling``
      - Not measured in CI. At ss the bias follows vdd (0.45 V/V on vbn at ss_hot) with a pole
        near 1.2 MHz, and after reset release the full-scale current drifts up by 1.1% over about
@@ -1077,7 +1072,9 @@ The second table holds the project's own open items, which do not keep the sign-
      - Its trap loop holds an assumed 0.1 nH of lead and return, to be re-centred on the drawn
        loop.
    * - ``crossed_corners``
-     - ``make crossed`` runs outside CI. ``doc/crossed_corners.rst`` holds its run on the design
-       of commit 88fa987, with the previous bias.
-     - The crossings' own misses besides those of the locked corners are listed in
-       ``doc/crossed_corners.rst``.
+     - ``make crossed`` (commit df7a4c3, outside CI) misses, besides the rows that miss at the
+       locked corners, output power at ff_hot_low (12.83 dBm) and ss_hot_bcs (12.86 dBm), the drain
+       minimum after a step at ss_hot_bcs (0.4788 V against 0.48) and the switch drop there
+       (0.089 V). The model's agreement holds at every crossing (0.49 dB at ff_hot_low).
+     - With the 18% load spread, ss_hot_bcs takes the largest swing at the lowest cascode supply
+       (``doc/crossed_corners.rst``, ``doc/design_review.rst`` H1).

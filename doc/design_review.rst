@@ -696,7 +696,7 @@ run the model, pulse, word or reset benches, nor tx at the crossings.
      - Major: a drain limit missed at a crossing
      - Not fixed. Less current at the hot slow corners (a smaller rsil share) would clear it at
        about 0.2 dB of output power there, which the pout row cannot spare. The crossing stands
-       in ``signoff/pending`` (crossing_headroom) and the plan now gives the step minima.
+       in ``signoff/pending`` (crossed_corners) and the plan now gives the step minima.
      - ``make crossed`` (step at ss_hot_bcs)
    * - H2
      - ``unit`` at ss_hot gives 0.0807 V across the switch with the gate at vdd (0.0728 V with the

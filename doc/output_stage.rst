@@ -181,10 +181,9 @@ switch_drop.
 Budget at code 63
 -----------------
 
-The figures below are from ``signoff sim`` runs of ``tx`` and ``step`` on a scratch copy of the
-project with this bias (extracted array), and the crossings from a code-63 probe (the word held at
-63 from reset, the last eight cycles of a 36 ns run). The landed figures are from the CI run of
-commit ac4c136.
+The figures below are from the CI run of commit df7a4c3 (``tx`` and ``step``, extracted array),
+and the crossings from ``make crossed`` on the same commit (``tx``). The figures with the replica's
+switch gate at vdd are from the CI run of commit ac4c136.
 
 .. list-table::
    :header-rows: 1
@@ -235,15 +234,15 @@ commit ac4c136.
      - 8.1
      - 2.1
    * - step: settling (LSB) / drain minimum (V)
-     - not run
+     - 0.25 / 0.639
      - 0.32 / 0.546
      - 0.47 / 0.538
-     - not run
+     - 0.27 / 0.778
 
 .. list-table::
    :header-rows: 1
 
-   * - Crossing (probe)
+   * - Crossing (``make crossed``)
      - ss_cold_high
      - ff_hot_low
      - ff_cold
@@ -256,21 +255,21 @@ commit ac4c136.
      - 36.4
      - 38.9
    * - output power (dBm)
-     - 13.12
+     - 13.11
      - 12.83
-     - 13.37
-     - 12.84
-     - 13.04
+     - 13.36
+     - 12.86
+     - 13.03
    * - drain minimum (V)
-     - 0.936
-     - 0.561
-     - 0.857
-     - 0.525
-     - 0.945
+     - 0.937
+     - 0.560
+     - 0.858
+     - 0.523
+     - 0.946
 
 After a 0 to 63 step the drain falls to 0.511 V at ff_hot_low and 0.479 V at ss_hot_bcs, where
-the load at cap bcs is 17% above that at wcs, against the 0.48 V of step_headroom (``signoff sim
-corners/crossed.toml step``).
+the load at cap bcs is 17% above that at wcs, against the 0.48 V of step_headroom (``make
+crossed``).
 
 The DC current spreads 1.12 over the nine corners (35.7 to 40.1 mA) against 1.34 before. The
 full-scale spread under mismatch is 2.0 to 2.4% (``dnl``, 30 samples a corner). Total supply power

@@ -107,8 +107,10 @@ current nearly constant, so vdd power at low codes is higher than at code 63
 reset release.
 
 The matching network is not drawn. The carrier sweep at the other corners (`make bw`), the
-reference-current sweep (`make iref`) and the crossed corners (`make crossed`) run outside CI and
-have not been run on the present bias. The project's own open items stand in `signoff/pending` as
+reference-current sweep (`make iref`) and the crossed corners (`make crossed`) run outside CI; their
+runs on commit df7a4c3 are in `doc/datasheet.rst` and `doc/crossed_corners.rst`. With iref 10% high
+at ss_cold the step rows miss (0.61 LSB, 0.471 V), and at the crossing ss_hot_bcs the drain falls
+to 0.4788 V after a step. The project's own open items stand in `signoff/pending` as
 well, and `doc/datasheet.rst` lists every entry under Limitations.
 
 ## Running it
