@@ -44,9 +44,10 @@ overdrive needs at ss_hot with the gate at vdd. The scale is 0.94 rather than th
 switch's gate energy alone needs, so that the slow-corner gates come nearer vdd and the cells'
 carrier weights spread less: in ss_hot mismatch sample 18 the seven 8-unit cells' gate peaks
 spread from 0.983 to 1.014 V at 0.82, and the transistors' carrier DNL at code 8 fell from 0.503
-to 0.445 LSB at 0.94 (the model's cells deck). At ss the gates still peak
+to 0.445 LSB at 0.94 (the model's cells deck on that sample of the CI run of commit 00fcf31,
+extracted array). At ss the gates still peak
 near 1.0 V within the pulse and the cells conduct 29 to 31% of the period, against 35% at tt
-(``pulse``), so the array's fundamental over its mean is 1.30 to 1.50 (``doc/failures/unit_probe.rst``,
+(``pulse`` in the CI run of commit df7a4c3, extracted array), so the array's fundamental over its mean is 1.30 to 1.50 (``doc/failures/unit_probe.rst``,
 ``doc/failures/conduction_attempts.rst``).
 
 Bias
@@ -89,7 +90,8 @@ current at -20 C than the array's drive does.
 
 At the slow corners the replica's current source works in triode (0.09 to 0.10 V across it), so
 vbn follows vdd: 0.24 V/V at ss_cold and 0.45 V/V at ss_hot against 0.005 V/V with the gate at
-vdd, and the full-scale current moves by -0.23 and -0.28% a millivolt of vdd. That is the
+vdd (the review's scratch decks of the bias and the extracted array alone, ``doc/design_review.rst``
+H3), and the full-scale current moves by -0.23 and -0.28% a millivolt of vdd. That is the
 compensation at work, but it is slow. The 16 pF on vgr give about 23 ns, and vbn's 150 pF against
 the replica's small-signal resistance in triode give a pole near 1.2 MHz (about 130 ns) at
 ss_hot, against 8 ns at tt. Every bench starts from its operating point with reset asserted.
@@ -131,15 +133,15 @@ load at f0 with the array at its corner and the MIMs at wcs, typ and bcs.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (``match``, tt array)
+   * - Figure (tt array)
      - cap wcs
      - cap typ
      - cap bcs
-   * - load at f0 (ohm)
-     - 16.50
-     - 17.94
-     - 19.48
-   * - loss, drain to 50 ohm (dB)
+   * - load at f0 (ohm), ``match`` in the CI run of commit df7a4c3
+     - 16.52
+     - 17.96
+     - 19.51
+   * - loss, drain to 50 ohm (dB), the match deck on a scratch copy with each MIM corner
      - 1.268
      - 1.267
      - 1.284
@@ -170,7 +172,8 @@ At the lowest cascode supply the stack works near its knee at this current. The 
 a 0 to 63 step pulls vcasc down by about 40 mV through its bond wire while vdd rings, and the
 cells' current follows both, so the carrier error of that word grows with the current. With the
 mirror at 5:19 it was 0.61 LSB at ss_hot and 0.50 LSB at ss_cold against the 0.5 LSB of
-step_settle; at 5:18 it is 0.47 and 0.32 LSB, and at 5:17 0.32 LSB at ss_hot. Holding vbn and vcg
+step_settle, and at 5:17 0.32 LSB at ss_hot (``step`` on scratch copies, extracted array); at
+5:18 it is 0.47 and 0.32 LSB (CI run of commit df7a4c3). Holding vbn and vcg
 with ideal sources in a scratch run left it at 0.60 LSB at 5:19, so the bias's own settling is
 not the cause, and doubling the vcasc decoupling raised it to 1.14 LSB. The mirror is therefore
 5:18, and the output power at the slow corners is set by this row rather than by the drain's

@@ -24,7 +24,7 @@ xrcs rs rd vss vss sg13_lv_nmos w=24u l=0.18u ng=4 m=1
 xrup1 vdd vmid vss rsil w=0.5u l=72u
 xrup2 vmid vgr vss rppd w=1u l=1u
 xrdn vgr vss vss rppd w=1u l=18u
-* 16 pF, about 16 ns against vdd ringing
+* 16 pF against vdd ringing
 xcgr vgr vss cap_cmim w=36u l=36u m=8
 
 * vbn isolation of about 50 ohm, for an 8 ns time constant, and decoupling
