@@ -8,8 +8,8 @@ that a pulse generator forms from quadrature clocks, aimed at a quarter of the c
 drain drives an L-match with a series trap at 2f0 into 50 ohm. The phase of the carrier is the
 phase of the clocks, which the IP takes as given. The bias, not the supply, sets the current, and
 its replica's switch gate sits on a divider below vdd whose rsil leg lowers it when hot, so that
-the array's DC current at code 63 stays within 35.7 to 39.1 mA over the four corners
-(``doc/output_stage.rst``).
+the array's DC current at code 63 stays within 35.7 to 39.1 mA over the four corners with the
+clocks referenced to board ground (``doc/output_stage.rst``).
 
 Every figure below comes from the CI run of commit df7a4c3 (``.ci/run`` on a clean clone) unless
 a section names another run. The transistor figures use the extracted array (gumra_array drawn in
@@ -49,7 +49,7 @@ Pins
      -
    * - clk_i, clk_q
      - input
-     - vdd logic, 2.0 GHz, 50%
+     - vdd logic, 2.0 GHz, 50%, from 100 ohm sources referenced to board ground
      - quadrature carrier clocks, clk_q lagging by 90 degrees
    * - clk_w
      - input
@@ -96,6 +96,10 @@ Operating conditions
    * - Supplies and vss
      - bonded as in the benches, with 1 nH and 0.1 ohm on vdd and vcasc and four vss bonds
        (0.25 nH)
+   * - Clock reference
+     - board ground, as in the benches. With the clocks referenced to the chip's own vss, the
+       array current and output power are lower at every corner, and output power misses 13 dBm
+       at tt.
 
 The word is registered on the rising edge of clk_w and reaches the carrier one word (eight carrier
 cycles) later. The code pins must settle 0.1 to 2.0 ns after the clk_w edge, as the decoder's
@@ -104,7 +108,8 @@ before the carrier clocks stop, because clocks stopped high with rst_n high leav
 cell conducting DC. In the reset bench (tt, ss_hot and ff_hot) the array draws 108.7 to 110.7 mA
 in that state at code 63, and 0.032 to 0.049 mA once rst_n has been low for 9 ns. After rst_n
 rises, the drivers' bleeders turn on and ring vdd for about 10 ns, so the first word change should
-come at least 10 ns after reset release.
+come at least 10 ns after reset release. After the supplies and iref rise, the bias takes
+microseconds to settle while its 150 pF filters charge, and words sent before then come out low.
 
 Results
 -------
@@ -220,7 +225,8 @@ array in those benches is the extracted one.
      - 7
      - 7
      - tx
-   * - Settling in the first word after a 0 to 63 or 63 to 0 step (LSB)
+   * - Carrier error over the last four cycles of the first word after a 0 to 63 or 63 to 0 step
+       (LSB)
      - at most 0.5
      - 0.25
      - 0.32
@@ -423,6 +429,9 @@ array in those benches is the extracted one.
      -
      -
      - flow
+
+The earlier cycles of the first word after a step are outside the step bench's carrier-error row,
+and at ss_hot they miss 0.5 LSB.
 
 The corners are those of the specification: tt (1.2 V, 1.8 V, 25 C), ss_cold (1.08 V, 1.62 V,
 -20 C), ss_hot (1.08 V, 1.62 V, 85 C) and ff_hot (1.32 V, 1.98 V, 85 C), with the slow and fast
@@ -859,10 +868,10 @@ of commit df7a4c3 (extracted array, 7.8 minutes on 8 cores, 24 CPU-minutes).
      - 0.31
      - 0.690 / 3.09
 
-With iref 10% high at ss_cold the step rows miss: the first word after a 0 to 63 step settles to
-0.61 LSB against 0.5, and the drain falls to 0.471 V after the step against 0.48 V. The bias
-compensation leaves the slow corners at the current that step_settle allows, so a reference 10%
-high takes them past it. The settled drain limits hold at all four points. Output power misses
+With iref 10% high at ss_cold the step rows miss: the carrier error over the last four cycles of
+the first word after a 0 to 63 step is 0.61 LSB against 0.5, and the drain falls to 0.471 V after
+the step against 0.48 V. The bias compensation leaves the slow corners at the current that
+step_settle allows, so a reference 10% high takes them past it. The settled drain limits hold at all four points. Output power misses
 13 dBm with iref 10% low at both corners, and efficiency misses 28% at every point. The supply row of 110 mW holds at tt only, but ``signoff sim`` judges every row of a bench
 at the corner that it runs, so it prints that row as missed at ff_hot. The target fails on these
 misses once both corners have run, as it is meant to.

@@ -25,7 +25,8 @@ layout`) inside the schematic of every other block. Rows marked model come from 
 at that corner (`doc/model.rst`). The decoder rows come from Icarus on the RTL and from the stock
 flow. Power, efficiency and the drain voltages are at code 63 unless a row says otherwise.
 `doc/datasheet.rst` gives every row, the plots, the operating conditions, the carrier sweep and the
-reference-current sweep.
+reference-current sweep. The figures hold for carrier clocks referenced to board ground (datasheet,
+Operating conditions).
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -37,7 +38,7 @@ reference-current sweep.
 | Drain fundamental (V) / array fundamental in phase with it (mA) | | 0.995 / 56.1 | 0.864 / 53.4 | 0.864 / 53.4 | 1.071 / 55.0 | tx |
 | AM-PM, codes 8 to 63 (deg) | at most 12 | 3.13 | 8.54 | 8.07 | 2.14 | tx |
 | Drain minimum while conducting / peak (V) | 0.48 / 3.3 | 0.755 / 2.73 | 0.629 / 2.52 | 0.630 / 2.52 | 0.863 / 2.96 | tx |
-| Settling after a 0 to 63 or 63 to 0 step (LSB) | at most 0.5 | 0.25 | 0.32 | 0.47 | 0.27 | step |
+| Carrier error over the last four cycles of the first word after a 0 to 63 or 63 to 0 step (LSB) | at most 0.5 | 0.25 | 0.32 | 0.47 | 0.27 | step |
 | Ripple sideband (dBc) | at most -40 | -50.0 | -46.6 | -45.8 | -52.2 | ripple |
 | Worst DC DNL over 30 samples (LSB) | at most 0.5 | 0.313 | 0.326 | 0.172 | 0.228 | dnl |
 | Worst carrier DNL over 30 samples (LSB, model) | at most 0.5 | 0.347 | 0.619 | 0.746 | 0.285 | model_dnl |
@@ -74,10 +75,10 @@ of 102.1 to 112.0 mA against 92 to 113 mA.
 The whole circuit works at every corner on the extracted array. These rows are met: the rising
 steps, AM-PM, total power at tt, DC DNL, the full-scale spread, the model's carrier DNL without
 mismatch, the model's agreement with the transistors (0.41 dB and 2.4 degrees at worst), ripple,
-the drain headroom and peak, the settling after a full-scale word step and its drain limits, the
-3f0 impedance, the lowest weight's conduction, the current in reset and the running current before
-it. The decoder passes its testbench, its reset test and the stock flow, and the stretch rows on
-bandwidth (tt) and EVM are met.
+the drain headroom and peak, the carrier error over the last four cycles of the first word after a
+full-scale step and its drain limits, the 3f0 impedance, the lowest weight's conduction, the
+current in reset and the running current before it. The decoder passes its testbench, its reset
+test and the stock flow, and the stretch rows on bandwidth (tt) and EVM are met.
 
 These rows are pending, with the attempts recorded in `doc/failures/`:
 
