@@ -868,13 +868,14 @@ of commit df7a4c3 (extracted array, 7.8 minutes on 8 cores, 24 CPU-minutes).
      - 0.31
      - 0.690 / 3.09
 
-With iref 10% high at ss_cold the step rows miss: the carrier error over the last four cycles of
-the first word after a 0 to 63 step is 0.61 LSB against 0.5, and the drain falls to 0.471 V after
-the step against 0.48 V. The bias compensation leaves the slow corners at the current that
-step_settle allows, so a reference 10% high takes them past it. The settled drain limits hold at all four points. Output power misses
-13 dBm with iref 10% low at both corners, and efficiency misses 28% at every point. The supply row of 110 mW holds at tt only, but ``signoff sim`` judges every row of a bench
-at the corner that it runs, so it prints that row as missed at ff_hot. The target fails on these
-misses once both corners have run, as it is meant to.
+With iref 10% high at ss_cold the step rows miss: the carrier error over the last four cycles of the
+first word after a 0 to 63 step is 0.61 LSB against 0.5, and the drain falls to 0.471 V after the
+step against 0.48 V. The bias compensation leaves the slow corners at the current that step_settle
+allows, so a reference 10% high takes them past it. The settled drain limits hold at all four
+points. Output power misses 13 dBm with iref 10% low at both corners, and efficiency misses 28% at
+every point. The supply row of 110 mW holds at tt only, but ``signoff sim`` judges every row of a
+bench at the corner that it runs, so it prints that row as missed at ff_hot. The target fails on
+these misses once both corners have run, as it is meant to.
 
 Model, noise and EVM
 --------------------
